@@ -1,0 +1,46 @@
+# =============================================================================
+# Makefile  WOLRA build, simulation and test targets
+# =============================================================================
+
+SHELL      := /bin/bash
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(CURDIR)/build/home
+LEAVES     := wolra_bias wolra_wldrv wolra_predrv wolra_col wolra_refcol wolra_sa wolra_strobe
+NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlist cosim clean
+
+all: netlist cosim
+
+# -----------------------------------------------------------------------------
+# Leaf netlists
+# -----------------------------------------------------------------------------
+# xschem needs a writable HOME with a .xschem folder, and memory undo so that
+# parallel runs do not collide.
+
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
+	cd xschem && HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $*.sch
+	@test -s $@
+
+# -----------------------------------------------------------------------------
+# Sequencer for d_cosim
+# -----------------------------------------------------------------------------
+# vlnggen names the library after its first Verilog file and refuses to run
+# beside a stray inputs.h, so it works in a folder of its own.
+
+VLNGGEN := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
+RTL     := rtl/wolra_seq_cosim.v rtl/wolra_seq.sv rtl/wolra_clkgate.sv
+
+cosim: build/cosim/wolra_seq_cosim.so
+
+build/cosim/wolra_seq_cosim.so: $(RTL)
+	@rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice -b $(VLNGGEN) $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1
+	@test -s $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+clean:
+	rm -rf build

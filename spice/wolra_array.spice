@@ -1,0 +1,149 @@
+* =============================================================================
+* wolra_array.spice  Fuse array, drivers, latches and strobe
+* =============================================================================
+
+* Fuse lower ends FL<column>_<row> are ports, so that a testbench can place a
+* blown-fuse resistor under any cell. Wire loads are estimates for a first
+* floorplan with 5 um column pitch and 40 um rows.
+
+.subckt wolra_array VDDD VDDS VSS EN QUIET PRE ARM WL_EN0 WL_EN1 WL_EN2
++ WL_EN3 WL_EN4 WL_EN5 WL_EN6 WL_EN7 VBN VBP D0 D1 D2 D3 D4 D5 D6 D7 D8 D9
++ D10 D11 D12 D13 D14 D15 VALID FL0_0 FL0_1 FL0_2 FL0_3 FL0_4 FL0_5 FL0_6
++ FL0_7 FL1_0 FL1_1 FL1_2 FL1_3 FL1_4 FL1_5 FL1_6 FL1_7 FL2_0 FL2_1 FL2_2
++ FL2_3 FL2_4 FL2_5 FL2_6 FL2_7 FL3_0 FL3_1 FL3_2 FL3_3 FL3_4 FL3_5 FL3_6
++ FL3_7 FL4_0 FL4_1 FL4_2 FL4_3 FL4_4 FL4_5 FL4_6 FL4_7 FL5_0 FL5_1 FL5_2
++ FL5_3 FL5_4 FL5_5 FL5_6 FL5_7 FL6_0 FL6_1 FL6_2 FL6_3 FL6_4 FL6_5 FL6_6
++ FL6_7 FL7_0 FL7_1 FL7_2 FL7_3 FL7_4 FL7_5 FL7_6 FL7_7 FL8_0 FL8_1 FL8_2
++ FL8_3 FL8_4 FL8_5 FL8_6 FL8_7 FL9_0 FL9_1 FL9_2 FL9_3 FL9_4 FL9_5 FL9_6
++ FL9_7 FL10_0 FL10_1 FL10_2 FL10_3 FL10_4 FL10_5 FL10_6 FL10_7 FL11_0
++ FL11_1 FL11_2 FL11_3 FL11_4 FL11_5 FL11_6 FL11_7 FL12_0 FL12_1 FL12_2
++ FL12_3 FL12_4 FL12_5 FL12_6 FL12_7 FL13_0 FL13_1 FL13_2 FL13_3 FL13_4
++ FL13_5 FL13_6 FL13_7 FL14_0 FL14_1 FL14_2 FL14_3 FL14_4 FL14_5 FL14_6
++ FL14_7 FL15_0 FL15_1 FL15_2 FL15_3 FL15_4 FL15_5 FL15_6 FL15_7
+
+* ----------------------------------------------------------------------------
+* Drivers
+* ----------------------------------------------------------------------------
+
+xpredrv VDDD VSS EN PRE QUIET VBN VBP PRE_BF PRE_BQ wolra_predrv
+xwldrv0 VDDD VSS EN WL_EN0 QUIET VBN VBP WL0 wolra_wldrv
+xwldrv1 VDDD VSS EN WL_EN1 QUIET VBN VBP WL1 wolra_wldrv
+xwldrv2 VDDD VSS EN WL_EN2 QUIET VBN VBP WL2 wolra_wldrv
+xwldrv3 VDDD VSS EN WL_EN3 QUIET VBN VBP WL3 wolra_wldrv
+xwldrv4 VDDD VSS EN WL_EN4 QUIET VBN VBP WL4 wolra_wldrv
+xwldrv5 VDDD VSS EN WL_EN5 QUIET VBN VBP WL5 wolra_wldrv
+xwldrv6 VDDD VSS EN WL_EN6 QUIET VBN VBP WL6 wolra_wldrv
+xwldrv7 VDDD VSS EN WL_EN7 QUIET VBN VBP WL7 wolra_wldrv
+
+* ----------------------------------------------------------------------------
+* Columns
+* ----------------------------------------------------------------------------
+
+xcol0 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL0 FL0_0 FL0_1
++ FL0_2 FL0_3 FL0_4 FL0_5 FL0_6 FL0_7 wolra_col
+xcol1 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL1 FL1_0 FL1_1
++ FL1_2 FL1_3 FL1_4 FL1_5 FL1_6 FL1_7 wolra_col
+xcol2 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL2 FL2_0 FL2_1
++ FL2_2 FL2_3 FL2_4 FL2_5 FL2_6 FL2_7 wolra_col
+xcol3 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL3 FL3_0 FL3_1
++ FL3_2 FL3_3 FL3_4 FL3_5 FL3_6 FL3_7 wolra_col
+xcol4 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL4 FL4_0 FL4_1
++ FL4_2 FL4_3 FL4_4 FL4_5 FL4_6 FL4_7 wolra_col
+xcol5 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL5 FL5_0 FL5_1
++ FL5_2 FL5_3 FL5_4 FL5_5 FL5_6 FL5_7 wolra_col
+xcol6 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL6 FL6_0 FL6_1
++ FL6_2 FL6_3 FL6_4 FL6_5 FL6_6 FL6_7 wolra_col
+xcol7 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL7 FL7_0 FL7_1
++ FL7_2 FL7_3 FL7_4 FL7_5 FL7_6 FL7_7 wolra_col
+xcol8 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL8 FL8_0 FL8_1
++ FL8_2 FL8_3 FL8_4 FL8_5 FL8_6 FL8_7 wolra_col
+xcol9 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL9 FL9_0 FL9_1
++ FL9_2 FL9_3 FL9_4 FL9_5 FL9_6 FL9_7 wolra_col
+xcol10 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL10 FL10_0
++ FL10_1 FL10_2 FL10_3 FL10_4 FL10_5 FL10_6 FL10_7 wolra_col
+xcol11 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL11 FL11_0
++ FL11_1 FL11_2 FL11_3 FL11_4 FL11_5 FL11_6 FL11_7 wolra_col
+xcol12 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL12 FL12_0
++ FL12_1 FL12_2 FL12_3 FL12_4 FL12_5 FL12_6 FL12_7 wolra_col
+xcol13 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL13 FL13_0
++ FL13_1 FL13_2 FL13_3 FL13_4 FL13_5 FL13_6 FL13_7 wolra_col
+xcol14 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL14 FL14_0
++ FL14_1 FL14_2 FL14_3 FL14_4 FL14_5 FL14_6 FL14_7 wolra_col
+xcol15 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL15 FL15_0
++ FL15_1 FL15_2 FL15_3 FL15_4 FL15_5 FL15_6 FL15_7 wolra_col
+xrefcol VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BLR wolra_refcol
+
+* ----------------------------------------------------------------------------
+* Sense latches and strobe
+* ----------------------------------------------------------------------------
+
+* Each latch reaches BLR through its own tap, so its kick stays on its held node.
+xsa0 VDDS VSS HOLD STB BL0 BLR D0 DB0 wolra_sa
+xsa1 VDDS VSS HOLD STB BL1 BLR D1 DB1 wolra_sa
+xsa2 VDDS VSS HOLD STB BL2 BLR D2 DB2 wolra_sa
+xsa3 VDDS VSS HOLD STB BL3 BLR D3 DB3 wolra_sa
+xsa4 VDDS VSS HOLD STB BL4 BLR D4 DB4 wolra_sa
+xsa5 VDDS VSS HOLD STB BL5 BLR D5 DB5 wolra_sa
+xsa6 VDDS VSS HOLD STB BL6 BLR D6 DB6 wolra_sa
+xsa7 VDDS VSS HOLD STB BL7 BLR D7 DB7 wolra_sa
+xsa8 VDDS VSS HOLD STB BL8 BLR D8 DB8 wolra_sa
+xsa9 VDDS VSS HOLD STB BL9 BLR D9 DB9 wolra_sa
+xsa10 VDDS VSS HOLD STB BL10 BLR D10 DB10 wolra_sa
+xsa11 VDDS VSS HOLD STB BL11 BLR D11 DB11 wolra_sa
+xsa12 VDDS VSS HOLD STB BL12 BLR D12 DB12 wolra_sa
+xsa13 VDDS VSS HOLD STB BL13 BLR D13 DB13 wolra_sa
+xsa14 VDDS VSS HOLD STB BL14 BLR D14 DB14 wolra_sa
+xsa15 VDDS VSS HOLD STB BL15 BLR D15 DB15 wolra_sa
+xstrobe VDDS VSS BLR ARM HOLD STB VALID wolra_strobe
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+
+cwl0    WL0    VSS 50f
+cwl1    WL1    VSS 50f
+cwl2    WL2    VSS 50f
+cwl3    WL3    VSS 50f
+cwl4    WL4    VSS 50f
+cwl5    WL5    VSS 50f
+cwl6    WL6    VSS 50f
+cwl7    WL7    VSS 50f
+cprebf   PRE_BF  VSS 60f
+cprebq   PRE_BQ  VSS 60f
+cbl0     BL0     VSS 110f
+cbl1     BL1     VSS 110f
+cbl2     BL2     VSS 110f
+cbl3     BL3     VSS 110f
+cbl4     BL4     VSS 110f
+cbl5     BL5     VSS 110f
+cbl6     BL6     VSS 110f
+cbl7     BL7     VSS 110f
+cbl8     BL8     VSS 110f
+cbl9     BL9     VSS 110f
+cbl10    BL10    VSS 110f
+cbl11    BL11    VSS 110f
+cbl12    BL12    VSS 110f
+cbl13    BL13    VSS 110f
+cbl14    BL14    VSS 110f
+cbl15    BL15    VSS 110f
+cblr     BLR     VSS 300f
+chold    HOLD    VSS 50f
+cstb     STB     VSS 50f
+cd0      D0      VSS 10f
+cd1      D1      VSS 10f
+cd2      D2      VSS 10f
+cd3      D3      VSS 10f
+cd4      D4      VSS 10f
+cd5      D5      VSS 10f
+cd6      D6      VSS 10f
+cd7      D7      VSS 10f
+cd8      D8      VSS 10f
+cd9      D9      VSS 10f
+cd10     D10     VSS 10f
+cd11     D11     VSS 10f
+cd12     D12     VSS 10f
+cd13     D13     VSS 10f
+cd14     D14     VSS 10f
+cd15     D15     VSS 10f
+
+.ends wolra_array

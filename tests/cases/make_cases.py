@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+# =============================================================================
+# make_cases.py  Writes the waveform cases of the measurement tests
+# =============================================================================
+
+# The .raw files beside this script are its output. They are ngspice ASCII raw
+# files holding analytic pulses whose -3 dB frequencies are known in closed
+# form: a Gaussian of width sigma has its -3 dB point at sqrt(ln 2)/(2 pi sigma).
+
+import math
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+STEP = 0.5e-9
+COUNT = 1201
+
+
+def gaussian(time, centre, sigma, charge):
+    return charge / (sigma * math.sqrt(2 * math.pi)) * math.exp(-((time - centre) / sigma) ** 2 / 2)
+
+
+def write_ascii(path, names, columns):
+    lines = ["Title: WOLRA measurement test case", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(columns[0])}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'current'}" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(len(columns[0])):
+        lines.append(f" {point}\t{columns[0][point]:.12e}")
+        lines += [f"\t{column[point]:.12e}" for column in columns[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    time = [index * STEP for index in range(COUNT)]
+
+    # One supply pulse, sigma 20 ns, 5 pC: -3 dB at 6.63 MHz
+    supply = [gaussian(t, 300e-9, 20e-9, 5e-12) for t in time]
+    write_ascii(HERE / "pulse_20ns.raw", ["time", "i(vvddd)"], [time, supply])
+
+    # Two pins of unequal corner: 40 ns (3.31 MHz) on VDDD, 8 ns (16.6 MHz) on VSS
+    slow = [gaussian(t, 300e-9, 40e-9, 5e-12) for t in time]
+    fast = [gaussian(t, 250e-9, 8e-9, 5e-12) for t in time]
+    write_ascii(HERE / "two_pins.raw", ["time", "i(vvddd)", "i(vvss)"], [time, slow, fast])
+
+    # A binary file cut short after its header
+    header = ("Title: cut short\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
+              "No. Variables: 2\nNo. Points: 100\nVariables:\n\t0\ttime\ttime\n\t1\ti(vvddd)\tcurrent\nBinary:\n")
+    (HERE / "truncated.raw").write_bytes(header.encode() + bytes(8 * 37))
+
+    # Values that are not numbers
+    (HERE / "garbled.raw").write_text(
+        "Title: garbled\nDate: none\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\n"
+        "No. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\ti(vvddd)\tcurrent\nValues:\n 0\t0.0\n\tabc\n 1\t1e-9\n\t2.0\n")
+
+
+if __name__ == "__main__":
+    main()

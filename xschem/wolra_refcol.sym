@@ -1,0 +1,54 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -10 60 -10 {}
+L 4 -60 270 60 270 {}
+L 4 -60 -10 -60 270 {}
+L 4 60 -10 60 270 {}
+T {@symname} -50 -30 0 0 0.25 0.25 {}
+T {@name} -50 280 0 0 0.2 0.2 {}
+B 5 -62.5 7.5 -57.5 12.5 {name=VDDD dir=inout}
+L 4 -80 10 -60 10 {}
+T {VDDD} -55 4 0 0 0.15 0.15 {}
+B 5 -62.5 27.5 -57.5 32.5 {name=VSS dir=inout}
+L 4 -80 30 -60 30 {}
+T {VSS} -55 24 0 0 0.15 0.15 {}
+B 5 -62.5 47.5 -57.5 52.5 {name=PRE_BF dir=in}
+L 4 -80 50 -60 50 {}
+T {PRE_BF} -55 44 0 0 0.15 0.15 {}
+B 5 -62.5 67.5 -57.5 72.5 {name=PRE_BQ dir=in}
+L 4 -80 70 -60 70 {}
+T {PRE_BQ} -55 64 0 0 0.15 0.15 {}
+B 5 -62.5 87.5 -57.5 92.5 {name=WL0 dir=in}
+L 4 -80 90 -60 90 {}
+T {WL0} -55 84 0 0 0.15 0.15 {}
+B 5 -62.5 107.5 -57.5 112.5 {name=WL1 dir=in}
+L 4 -80 110 -60 110 {}
+T {WL1} -55 104 0 0 0.15 0.15 {}
+B 5 -62.5 127.5 -57.5 132.5 {name=WL2 dir=in}
+L 4 -80 130 -60 130 {}
+T {WL2} -55 124 0 0 0.15 0.15 {}
+B 5 -62.5 147.5 -57.5 152.5 {name=WL3 dir=in}
+L 4 -80 150 -60 150 {}
+T {WL3} -55 144 0 0 0.15 0.15 {}
+B 5 -62.5 167.5 -57.5 172.5 {name=WL4 dir=in}
+L 4 -80 170 -60 170 {}
+T {WL4} -55 164 0 0 0.15 0.15 {}
+B 5 -62.5 187.5 -57.5 192.5 {name=WL5 dir=in}
+L 4 -80 190 -60 190 {}
+T {WL5} -55 184 0 0 0.15 0.15 {}
+B 5 -62.5 207.5 -57.5 212.5 {name=WL6 dir=in}
+L 4 -80 210 -60 210 {}
+T {WL6} -55 204 0 0 0.15 0.15 {}
+B 5 -62.5 227.5 -57.5 232.5 {name=WL7 dir=in}
+L 4 -80 230 -60 230 {}
+T {WL7} -55 224 0 0 0.15 0.15 {}
+B 5 -62.5 247.5 -57.5 252.5 {name=BLR dir=inout}
+L 4 -80 250 -60 250 {}
+T {BLR} -55 244 0 0 0.15 0.15 {}

@@ -8,7 +8,7 @@ XSCHEM_HOME := $(CURDIR)/build/home
 LEAVES     := wolra_bias wolra_wldrv wolra_predrv wolra_col wolra_refcol wolra_sa wolra_strobe
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist cosim clean
+.PHONY: all netlist cosim check read clean
 
 all: netlist cosim
 
@@ -41,6 +41,18 @@ build/cosim/wolra_seq_cosim.so: $(RTL)
 	@rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice -b $(VLNGGEN) $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1
 	@test -s $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Tests and reads
+# -----------------------------------------------------------------------------
+
+check:
+	python3 -m pytest -q tests
+
+read: all
+	signoff sim signoff/wolra.toml read --corner tt
+	@for folder in build/signoff/wolra.sim.read/spec/read/tt_*; do \
+	    echo "--- $$folder"; grep -E '^(word|quiet word)' $$folder/post.log; done
 
 clean:
 	rm -rf build

@@ -59,8 +59,9 @@ def analyse(path, pattern, vdd):
     result["latency"] = latencies
     result["wl_to_dstb"] = strobe_delays
 
-    # Quiet words start where precharge turns off
-    word_starts = [t for t in crossings(time, vector(wave, "pre"), half, False) if level_at(time, quiet, t) > half]
+    # Quiet words start where precharge turns off. QUIET changes on the same
+    # clock edge as PRE, so the mode is read one step later.
+    word_starts = [t for t in crossings(time, vector(wave, "pre"), half, False) if level_at(time, quiet, t + 25e-9) > half]
     if len(word_starts) != ROWS:
         raise MeasureError(f"{path}: {len(word_starts)} quiet words found where {ROWS} were read")
     vss = vector(wave, "vss")

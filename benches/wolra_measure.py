@@ -73,10 +73,10 @@ def read_raw(path):
 
 
 def vector(vectors, name):
-    try:
-        return vectors[name.lower()]
-    except KeyError:
-        raise MeasureError(f"no vector {name} (there are {len(vectors)})") from None
+    for key in (name.lower(), f"v({name.lower()})"):
+        if key in vectors:
+            return vectors[key]
+    raise MeasureError(f"no vector {name} (there are {len(vectors)})")
 
 
 # -----------------------------------------------------------------------------

@@ -1,0 +1,171 @@
+.. =============================================================================
+.. design_review.rst  Findings of the plan reviews and their coverage
+.. =============================================================================
+
+WOLRA design review
+===================
+
+1 Findings
+----------
+
+The plan of the read path was reviewed twice by reading and hand calculation,
+with no simulation. Each finding below gives the failing case, its severity,
+the fix that the design carries, and the test or run that covers it with what
+it showed on the first-cut schematic. Figures marked tt come from
+``signoff sim signoff/wolra.toml BENCH --corner tt`` on the schematic; the
+figures of the other corners come from the whole sign-off run recorded in the
+README. "Not run yet" names the step of the work that runs the case.
+
+The first review found ten faults, listed in Table 1.
+
+.. list-table:: Table 1. First review
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - Quiet mode at tt. Output devices sized for fast mode finish charging
+       their loads in about 25 ns under a slow gate ramp, so the bitline
+       recharge has a corner of 19 to 36 MHz.
+     - high
+     - Weak long-channel quiet output devices selected by QUIET: a quiet
+       pull-up in each word-line driver and a quiet precharge device in each
+       column on its own gate line (PRE_BQ). The recharge has 250 ns.
+     - Driver bench: quiet word-line pulse corner 8.0 MHz at tt, 5.5 MHz at
+       sf_hot, 9.3 MHz at ff_hot. Read bench: quiet_corner_mhz 5.38 MHz at
+       tt (rblown 5 kohm), bitline at 99.6% of VDD when precharge turns
+       off at tt. The other corners are in the sign-off run.
+   * - R2
+     - Fast mode, intact column. Every line keeps discharging after the
+       crossing, so a latch fired three gate delays later sees both inputs
+       under threshold and keeps the previous bit.
+     - high
+     - Each latch samples BL and its own BLR tap through a transmission-gate
+       pair that opens on HOLD before the latch fires. The latch has a PMOS
+       input pair on the low held common mode.
+     - column_mc at tt, whole array with all latch loads: held
+       differential 224 mV or more in both modes, no error. Read bench at tt:
+       no error in either mode. HOLD comes 0.18 ns after the crossing at tt
+       and 0.29 ns at ss_cold (kick bench), against a budget of 0.15 ns.
+   * - R3
+     - Quiet walk at tt. A sequencer clocked at 80 MHz costs far more than
+       the 30 pJ main figure allows.
+     - high
+     - The sequencer is gated to CLK/4 in quiet mode by a clock gate of the
+       kit's kind, and its energy is added to the analog pins' by a goal.
+     - Not run yet: the flow's power analysis comes with the sequencer's
+       flow in the third step. The goal stands open in the pending list.
+   * - R4
+     - Latch kickback on a shared BLR pulls the intact margin below 5 sigma.
+     - medium-high
+     - The private held BLR tap of R2, so each latch's kick is common mode.
+     - Kick bench, 16 latches on BLR and one on BL: 2.6 mV on BLR and 0.3 mV
+       on BL at tt, 1.2 mV and 0.2 mV at ss_cold.
+   * - R5
+     - Quiet mode, ss_cold, one of 40 samples. A small select device's
+       threshold mismatch turns an intact read negative.
+     - medium
+     - Select devices of 4 um2 (W=4 L=1), word line budgeted at 0.75 pF.
+     - column_mc, 40 samples at ss_cold, both modes, final driver and all
+       latch loads: see the sign-off run.
+   * - R6
+     - Quiet walk aborted with WL high. The clamped bias leaves WL floating,
+       and gate charge holds the lines only for a fraction of a millisecond.
+     - medium
+     - Bias-free EN-gated hold devices on every word line and precharge line.
+       On EN_IN falling the sequencer drops WL_EN and PRE, waits 200 ns and
+       then drops EN.
+     - Leakage bench, abort 150 ns into a quiet word, 1 ms of power-down at
+       ff_hot, printing every word-line level and the droop of both
+       precharge lines: see the sign-off run.
+   * - R7
+     - Quiet mode at ff, 70 C, 1.62 V with low passives gives a shorter pulse
+       than any locked corner.
+     - medium-high
+     - sf_hot and fs_cold carry low and high passives.
+     - quiet_corner at sf_hot in the sign-off run. The driver bench shows
+       ff_hot, not sf_hot, as the fastest word-line pulse (9.3 MHz). Not run
+       yet: the crossing runs outside CI belong to the second step.
+   * - R8
+     - Quiet mode at tt. The bitlines dump their charge into VSS within a
+       few nanoseconds of the word line crossing the select threshold.
+     - medium
+     - The read bench prints quiet_ground_mhz for the VSS pin. The ground
+       current is shaped in the second step.
+     - Read bench at tt: quiet_ground_mhz 19.8 MHz with 5 kohm blown fuses
+       and 73.8 MHz with 10 Mohm. No row judges it. The FFT script's test
+       holds two pulses of known corner on two pins.
+   * - R9
+     - Fast mode. Capture at cycle 6 put DOUT 62.5 ns after the word-line
+       start.
+     - low
+     - Capture at cycle 5, with DSTB rising on the capture edge.
+     - Read bench at tt: WL_EN to DSTB 50.0 ns. The sequencer bench comes in
+       the third step.
+   * - R10
+     - One CI landing runs the read bench ten times, and a circuit fault on
+       a read row would rerun all ten.
+     - low
+     - The planted circuit fault aims at column_typical, one run of the
+       column bench at tt.
+     - CPU seconds of the landing recorded in the README.
+
+The second review found five more cases, listed in Table 2.
+
+.. list-table:: Table 2. Second review
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - S1
+     - After a quiet walk, a one-cycle START falls between gated clock edges
+       three times in four.
+     - high
+     - START is captured on the free-running clock and held until the walk
+       takes it, through bias settling too.
+     - Icarus test of the sequencer: a one-cycle START in each of the four
+       prescaler phases after a quiet walk, in both modes, starts a walk
+       every time. A copy that samples START only on gated edges fails 8 of
+       the 14 walks.
+   * - S2
+     - In quiet mode DSTB lasts four CLK cycles, so a receiver that shifts
+       on every CLK edge takes each word four times.
+     - medium
+     - DSTB comes from a flop on the free-running clock and lasts exactly one
+       CLK cycle in both modes.
+     - The same test counts 8 DSTB cycles a walk in both modes. A copy that
+       times DSTB in the gated domain gives 32.
+   * - S3
+     - A wake-up after a fast walk precharges every bitline through the fast
+       devices, a pulse of over 1 mA on VDDD.
+     - medium
+     - The sequencer wakes in quiet mode whatever QUIET was last sampled, so
+       the first precharge is a quiet one.
+     - The Icarus test powers down after a fast walk and checks that QUIET is
+       high when the wake-up precharge starts.
+   * - S4
+     - A bias that never starts reads a settling time of zero, because its
+       leakage at 20 us is taken as the final value.
+     - medium
+     - The bias_startup bench takes its reference from a second copy of the
+       bias forced into its conducting state, and a bias that never starts
+       reads 10 us.
+     - A scratch copy with the start-up leg disconnected printed settle_us of
+       10 at tt and ss_cold. The product reads 0.47 to 0.65 us at the five
+       corners.
+   * - S5
+     - A starved source-line return removes the difference between fuses, as
+       1.6 uA through 300 ohm moves the select source by under 3 mV.
+     - medium
+     - Not built. When the ground current is shaped, the source line must
+       stay at VSS through a low resistance until HOLD, and only then be
+       released.
+     - The rule stands in the pending list beside the ground shaping.

@@ -27,7 +27,7 @@ set num_threads=1
 save i(vvddd) i(vvdds) i(vvdda) vddd en xtop.xarray.pre_bf xtop.xarray.pre_bq
 + xtop.xarray.wl0 xtop.xarray.wl1 xtop.xarray.wl2 xtop.xarray.wl3
 + xtop.xarray.wl4 xtop.xarray.wl5 xtop.xarray.wl6 xtop.xarray.wl7
-tran 1n 1.0035m
+tran 2n 1.0035m 0 1u
 meas tran ivddd avg i(vvddd) from=0.9035m to=1.0035m
 meas tran ivdds avg i(vvdds) from=0.9035m to=1.0035m
 meas tran ivdda avg i(vvdda) from=0.9035m to=1.0035m
@@ -40,8 +40,10 @@ meas tran wl4_max max v(xtop.xarray.wl4) from=0.9035m to=1.0035m
 meas tran wl5_max max v(xtop.xarray.wl5) from=0.9035m to=1.0035m
 meas tran wl6_max max v(xtop.xarray.wl6) from=0.9035m to=1.0035m
 meas tran wl7_max max v(xtop.xarray.wl7) from=0.9035m to=1.0035m
-meas tran pre_bf_droop max par('v(vddd) - v(xtop.xarray.pre_bf)') from=0.9035m to=1.0035m
-meas tran pre_bq_droop max par('v(vddd) - v(xtop.xarray.pre_bq)') from=0.9035m to=1.0035m
+let bf_below = v(vddd) - v(xtop.xarray.pre_bf)
+let bq_below = v(vddd) - v(xtop.xarray.pre_bq)
+meas tran pre_bf_droop max bf_below from=0.9035m to=1.0035m
+meas tran pre_bq_droop max bq_below from=0.9035m to=1.0035m
 let analog_na = -(ivddd + ivdds + ivdda) * 1e9
 print analog_na
 .endc

@@ -112,9 +112,9 @@ C {lab_pin.sym} -20 600 0 1 {name=l50 lab=PRE_BF}
 C {lab_pin.sym} 20 570 0 0 {name=l51 lab=VDDD}
 C {lab_pin.sym} 20 600 0 0 {name=l52 lab=VDDD}
 T {fast precharge: 25 ns recharge} -60 650 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MPQ L=4 W=0.6 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MPQ L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 630 0 0 {name=l53 lab=BL}
 C {lab_pin.sym} 180 600 0 1 {name=l54 lab=PRE_BQ}
 C {lab_pin.sym} 220 570 0 0 {name=l55 lab=VDDD}
 C {lab_pin.sym} 220 600 0 0 {name=l56 lab=VDDD}
-T {quiet precharge: 97% of VDD in 250 ns at ss_cold} 140 650 0 0 0.15 0.15 {}
+T {quiet precharge: C_BL/(Kp VDD) about 10 ns} 140 650 0 0 0.15 0.15 {}

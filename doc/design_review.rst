@@ -36,9 +36,10 @@ The first review found ten faults, listed in Table 1.
        pull-up in each word-line driver and a quiet precharge device in each
        column on its own gate line (PRE_BQ). The recharge has 250 ns.
      - Driver bench: quiet word-line pulse corner 8.0 MHz at tt, 5.5 MHz at
-       sf_hot, 9.3 MHz at ff_hot. Read bench: quiet_corner_mhz 5.38 MHz at
-       tt (rblown 5 kohm), bitline at 99.6% of VDD when precharge turns
-       off at tt. The other corners are in the sign-off run.
+       sf_hot, 9.3 MHz at ff_hot. Read bench: quiet_corner_mhz of 4.6 to
+       5.6 MHz over the five corners (limit 10 MHz). The bitline level when
+       precharge turns off is 99.6% of VDD at tt but 92.3% at ss_cold and
+       95.3% at sf_hot, under the 97% budget, and stands open.
    * - R2
      - Fast mode, intact column. Every line keeps discharging after the
        crossing, so a latch fired three gate delays later sees both inputs
@@ -47,9 +48,11 @@ The first review found ten faults, listed in Table 1.
      - Each latch samples BL and its own BLR tap through a transmission-gate
        pair that opens on HOLD before the latch fires. The latch has a PMOS
        input pair on the low held common mode.
-     - column_mc at tt, whole array with all latch loads: held
-       differential 224 mV or more in both modes, no error. Read bench at tt:
-       no error in either mode. HOLD comes 0.18 ns after the crossing at tt
+     - column_mc at tt, whole array with all latch loads: no error in either
+       mode (column_typical). Read bench: no error in either mode at any
+       corner. In quiet mode the lines still collapse within about 5 ns of
+       the select threshold and HOLD and STB rise together, which left one
+       trial sizing failing at tt; the strobe order stands open. HOLD comes 0.18 ns after the crossing at tt
        and 0.29 ns at ss_cold (kick bench), against a budget of 0.15 ns.
    * - R3
      - Quiet walk at tt. A sequencer clocked at 80 MHz costs far more than
@@ -71,7 +74,9 @@ The first review found ten faults, listed in Table 1.
      - medium
      - Select devices of 4 um2 (W=4 L=1), word line budgeted at 0.75 pF.
      - column_mc, 40 samples at ss_cold, both modes, final driver and all
-       latch loads: see the sign-off run.
+       latch loads: smallest differential 46.1 mV, 6.3 times the latch
+       offset sigma of 7.29 mV (goal 5). The first reference value gave
+       22.3 mV and was lowered to 1.5 kohm.
    * - R6
      - Quiet walk aborted with WL high. The clamped bias leaves WL floating,
        and gate charge holds the lines only for a fraction of a millisecond.
@@ -80,8 +85,10 @@ The first review found ten faults, listed in Table 1.
        On EN_IN falling the sequencer drops WL_EN and PRE, waits 200 ns and
        then drops EN.
      - Leakage bench, abort 150 ns into a quiet word, 1 ms of power-down at
-       ff_hot, printing every word-line level and the droop of both
-       precharge lines: see the sign-off run.
+       ff_hot: 6.8 nA on the analog pins, every word line under 0.1 uV and
+       both precharge lines within 0.2 uV of VDDD. EN fell 264 ns after
+       EN_IN. The sequencer bench's check of the abort order comes in the
+       third step.
    * - R7
      - Quiet mode at ff, 70 C, 1.62 V with low passives gives a shorter pulse
        than any locked corner.
@@ -112,7 +119,9 @@ The first review found ten faults, listed in Table 1.
      - low
      - The planted circuit fault aims at column_typical, one run of the
        column bench at tt.
-     - CPU seconds of the landing recorded in the README.
+     - One CI run took 1635 s of wall time on 8 cores; its ngspice runs
+       summed to about 10,300 CPU seconds, 7,800 of them in the ten read
+       runs (13 minutes each, over the 7-minute budget).
 
 The second review found five more cases, listed in Table 2.
 

@@ -30,12 +30,45 @@ raised-cosine (MORAC) pulse with its corner below 10 MHz.
 
 The table gives the first-cut figures. Every figure comes from the schematic
 (xschem leaves with junction areas and estimated wire loads, no extracted
-layout), from the whole sign-off run `signoff run signoff/wolra.toml` of this
-revision. Corners are those of the specification: tt (1.8 V, 27 C), ss_cold
+layout), from the whole sign-off run `signoff run signoff/wolra.toml` made by
+.ci/run on a clean clone of this revision; none comes from the model or an
+extracted layout. Corners are those of the specification: tt (1.8 V, 27 C), ss_cold
 (1.62 V, 0 C, high passives), ff_hot (1.98 V, 70 C, low passives), sf_hot
 (1.62 V, 70 C, low passives) and fs_cold (1.62 V, 0 C, high passives).
 
-RESULTS_TABLE
+The results are listed below. "Worst" is the worst value over the row's
+corners and its fuse values (5 kohm and 10 Mohm blown fuses where the row sets
+them).
+
+| Row | Figure | Limit | Worst | Where | Status |
+|---|---|---|---|---|---|
+| read_typical | read.errors | 0 bits | 0 | tt | met |
+| read_corners | read.errors | 0 bits | 0 | all five corners | met |
+| fast_latency | read.latency_fast_ns | 60 ns | 7.08 ns | ss_cold | met |
+| quiet_corner | read.quiet_corner_mhz | 10 MHz | 5.63 MHz | ff_hot | met |
+| quiet_corner_stretch | read.quiet_corner_mhz | 5 MHz | 5.63 MHz | ff_hot | missed (stretch) |
+| quiet_energy | read.energy_quiet_pj, analog pins | 30 pJ | 19.9 pJ | tt | met |
+| leakage | leakage.analog_na | 200 nA | 6.8 nA | ff_hot | met |
+| bitline_differential | column_mc.differential_mv, 40 samples | 0 mV | 46.1 mV | ss_cold | met |
+| latch_offset_sigma | latch_mc.offset_mv, 40 samples | reported | 7.29 mV | ss_cold | measured |
+| differential_over_offset_sigma | goal | 5 | 6.32 | ss_cold | met |
+| bias_startup | bias_startup.settle_us | 2 us | 0.65 us | fs_cold | met |
+| intact_fuse | fuse.intact_ohm | 300 ohm | 206 ohm | ss_cold | met |
+| column_typical | column_mc.errors (project row) | 0 bits | 0 | tt | met |
+
+The model, the sequencer bench, its reset test and flow, the sequencer's energy
+and leakage, and the goal that adds the sequencer's energy to the analog pins
+are not built yet and stand in signoff/pending.
+
+The read bench also prints figures that no row judges, listed below.
+
+| Figure | tt | Range over the corners |
+|---|---|---|
+| WL_EN to DSTB, fast mode | 50.0 ns | 50.0 ns |
+| quiet_ground_mhz, VSS pin | 19.9 MHz (5 kohm) | 10.3 to 84.8 MHz |
+| bitline level when precharge turns off, quiet | 99.6% of VDD | 92.4% (ss_cold) to 100% |
+| bias unit current | 0.99 uA | 0.77 to 1.31 uA |
+| bias static current | 2.49 uA | 1.94 to 3.26 uA |
 
 ## 2 Use
 
@@ -53,7 +86,9 @@ signoff/pending.
 | `signoff sim signoff/wolra.toml BENCH --corner tt` | runs one bench at one corner |
 | `bash .ci/run` | the whole of CI: build, tests, sign-off, open items |
 
-CPU_LINE
+One whole CI run (`bash .ci/run` on a clean clone, 8 cores) took 1635 s of
+wall time. Its ngspice runs summed to about 10,300 CPU seconds, of which the
+ten read runs took about 7,800 (13 minutes each).
 
 ## 3 Layout of the project
 

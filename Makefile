@@ -52,7 +52,7 @@ check:
 read: all
 	signoff sim signoff/wolra.toml read --corner tt
 	@for folder in build/signoff/wolra.sim.read/spec/read/tt_*; do \
-	    echo "--- $$folder"; grep -E '^(word|quiet word)' $$folder/post.log; done
+	    echo "--- $$folder"; cat $$folder/post.log; done
 
 clean:
 	rm -rf build

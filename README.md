@@ -60,7 +60,7 @@ The model, the sequencer bench, its reset test and flow, the sequencer's energy
 and leakage, and the goal that adds the sequencer's energy to the analog pins
 are not built yet and stand in signoff/pending.
 
-The read bench also prints figures that no row judges, listed below.
+The benches also print figures that no row judges, listed below.
 
 | Figure | tt | Range over the corners |
 |---|---|---|

@@ -4,8 +4,9 @@
 # =============================================================================
 
 # The .raw files beside this script are its output. They are ngspice ASCII raw
-# files holding analytic pulses whose -3 dB frequencies are known in closed
-# form: a Gaussian of width sigma has its -3 dB point at sqrt(ln 2)/(2 pi sigma).
+# files holding Gaussian pulses, whose spectra are known in closed form, so the
+# tests can compute the -3 dB point of a pulse less its mean independently of
+# the FFT under test.
 
 import math
 from pathlib import Path
@@ -33,11 +34,11 @@ def write_ascii(path, names, columns):
 def main():
     time = [index * STEP for index in range(COUNT)]
 
-    # One supply pulse, sigma 20 ns, 5 pC: -3 dB at 6.63 MHz
+    # One supply pulse, sigma 20 ns, 5 pC
     supply = [gaussian(t, 300e-9, 20e-9, 5e-12) for t in time]
     write_ascii(HERE / "pulse_20ns.raw", ["time", "i(vvddd)"], [time, supply])
 
-    # Two pins of unequal corner: 40 ns (3.31 MHz) on VDDD, 8 ns (16.6 MHz) on VSS
+    # Two pins of unequal width: 40 ns on VDDD, 8 ns on VSS
     slow = [gaussian(t, 300e-9, 40e-9, 5e-12) for t in time]
     fast = [gaussian(t, 250e-9, 8e-9, 5e-12) for t in time]
     write_ascii(HERE / "two_pins.raw", ["time", "i(vvddd)", "i(vvss)"], [time, slow, fast])

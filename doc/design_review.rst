@@ -121,7 +121,8 @@ The first review found ten faults, listed in Table 1.
        column bench at tt.
      - One CI run took 1635 s of wall time on 8 cores; its ngspice runs
        summed to about 10,300 CPU seconds, 7,800 of them in the ten read
-       runs (13 minutes each, over the 7-minute budget).
+       runs (13 minutes each, over the 7-minute budget). A later run printed
+       11,060 CPU seconds for the whole of CI.
 
 The second review found five more cases, listed in Table 2.
 

@@ -86,9 +86,11 @@ signoff/pending.
 | `signoff sim signoff/wolra.toml BENCH --corner tt` | runs one bench at one corner |
 | `bash .ci/run` | the whole of CI: build, tests, sign-off, open items |
 
-One whole CI run (`bash .ci/run` on a clean clone, 8 cores) took 1635 s of
-wall time. Its ngspice runs summed to about 10,300 CPU seconds, of which the
-ten read runs took about 7,800 (13 minutes each).
+One whole CI run (`bash .ci/run` on a clean clone, 8 cores, sharing them with
+one other read run) took 1843 s of wall time and 11,060 CPU seconds (182 min
+26 s user and 1 min 55 s system, as .ci/run prints). An earlier run with the
+cores to itself took 1635 s, and there the ten read runs took about 7,800 CPU
+seconds (13 minutes each).
 
 ## 3 Layout of the project
 

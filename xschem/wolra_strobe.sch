@@ -216,11 +216,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 650 0 0 {name=l45 sig_type=std_logic lab=STBB}
+C {lab_pin.sym} 1480 650 0 0 {name=l45 sig_type=std_logic lab=STBA}
 C {lab_pin.sym} 1480 590 0 0 {name=l46 sig_type=std_logic lab=VDDS}
-C {lab_pin.sym} 1440 620 0 1 {name=l47 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 1440 620 0 1 {name=l47 sig_type=std_logic lab=HOLDBR}
 C {lab_pin.sym} 1480 620 0 0 {name=l48 sig_type=std_logic lab=VDDS}
-T {delay so that CLK follows the hold} 1500 660 0 0 0.2 0.2 {}
+T {first stage after the replica} 1500 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 880 0 0 {name=M4N
 L=0.15
 W=0.5
@@ -233,11 +233,11 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 850 0 0 {name=l49 sig_type=std_logic lab=STBB}
+C {lab_pin.sym} 220 850 0 0 {name=l49 sig_type=std_logic lab=STBA}
 C {lab_pin.sym} 220 910 0 0 {name=l50 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 180 880 0 1 {name=l51 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 180 880 0 1 {name=l51 sig_type=std_logic lab=HOLDBR}
 C {lab_pin.sym} 220 880 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {delay so that CLK follows the hold} 240 920 0 0 0.2 0.2 {}
+T {first stage after the replica} 240 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 880 0 0 {name=M5P
 L=0.2
 W=8
@@ -340,3 +340,106 @@ C {lab_pin.sym} 1060 1170 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 1140 0 1 {name=l75 sig_type=std_logic lab=VALB}
 C {lab_pin.sym} 1060 1140 0 0 {name=l76 sig_type=std_logic lab=VSS}
 T {VALID driver} 1080 1180 0 0 0.2 0.2 {}
+T {STB starts from a replica of a latch's hold inverter, so every tail turns on three stages after its pass pair is off.} 0 -110 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1400 0 0 {name=MRP
+L=0.2
+W=1
+nf=1
+ad=0.29 as=0.29
+pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 1370 0 0 {name=l200 sig_type=std_logic lab=VDDS}
+C {lab_pin.sym} 220 1430 0 0 {name=l201 sig_type=std_logic lab=HOLDBR}
+C {lab_pin.sym} 180 1400 0 1 {name=l202 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 220 1400 0 0 {name=l203 sig_type=std_logic lab=VDDS}
+T {replica of the latch hold inverter} 240 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1400 0 0 {name=MRN
+L=0.15
+W=1.5
+nf=1
+ad=0.435 as=0.435
+pd=3.58 ps=3.58
+nrd=0.1933 nrs=0.1933
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 640 1370 0 0 {name=l204 sig_type=std_logic lab=HOLDBR}
+C {lab_pin.sym} 640 1430 0 0 {name=l205 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 600 1400 0 1 {name=l206 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 640 1400 0 0 {name=l207 sig_type=std_logic lab=VSS}
+T {replica of the latch hold inverter} 660 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1400 0 0 {name=MRL1
+L=0.15
+W=3
+nf=1
+ad=0.87 as=0.87
+pd=6.58 ps=6.58
+nrd=0.0967 nrs=0.0967
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 1370 0 0 {name=l208 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 1430 0 0 {name=l209 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 1400 0 1 {name=l210 sig_type=std_logic lab=HOLDBR}
+C {lab_pin.sym} 1060 1400 0 0 {name=l211 sig_type=std_logic lab=VSS}
+T {dummy pass nfet gate, replica load} 1080 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1400 0 0 {name=MRL2
+L=0.15
+W=3
+nf=1
+ad=0.87 as=0.87
+pd=6.58 ps=6.58
+nrd=0.0967 nrs=0.0967
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 1370 0 0 {name=l212 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1480 1430 0 0 {name=l213 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1440 1400 0 1 {name=l214 sig_type=std_logic lab=HOLDBR}
+C {lab_pin.sym} 1480 1400 0 0 {name=l215 sig_type=std_logic lab=VSS}
+T {dummy pass nfet gate, replica load} 1500 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1660 0 0 {name=M8P
+L=0.2
+W=3
+nf=1
+ad=0.87 as=0.87
+pd=6.58 ps=6.58
+nrd=0.0967 nrs=0.0967
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 1630 0 0 {name=l216 sig_type=std_logic lab=VDDS}
+C {lab_pin.sym} 220 1690 0 0 {name=l217 sig_type=std_logic lab=STBB}
+C {lab_pin.sym} 180 1660 0 1 {name=l218 sig_type=std_logic lab=STBA}
+C {lab_pin.sym} 220 1660 0 0 {name=l219 sig_type=std_logic lab=VDDS}
+T {W=3: drives the STB driver} 240 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1660 0 0 {name=M8N
+L=0.15
+W=1.5
+nf=1
+ad=0.435 as=0.435
+pd=3.58 ps=3.58
+nrd=0.1933 nrs=0.1933
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 640 1630 0 0 {name=l220 sig_type=std_logic lab=STBB}
+C {lab_pin.sym} 640 1690 0 0 {name=l221 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 600 1660 0 1 {name=l222 sig_type=std_logic lab=STBA}
+C {lab_pin.sym} 640 1660 0 0 {name=l223 sig_type=std_logic lab=VSS}
+T {W=1.5: drives the STB driver} 660 1700 0 0 0.2 0.2 {}

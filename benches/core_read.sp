@@ -1,0 +1,119 @@
+* =============================================================================
+* core_read.sp  Drawn core reads an intact and a blown cell
+* =============================================================================
+
+.include ../spice/wolra_core.spice
+.include ../build/xschem/wolra_bias.spice
+.include ../build/xschem/wolra_predrv.spice
+
+.param rblown = 5k
+.param blown  = 0
+* Link with heads is 145 ohm at its lowest corner (ff_hot), so 155 ohm brings
+* the intact cell to at least 300 ohm at every corner.
+.param rtie   = 155
+
+* ----------------------------------------------------------------------------
+* Supplies through the package model
+* ----------------------------------------------------------------------------
+
+vvdda vdda_pkg 0 {vdd}
+lvdda vdda_pkg vdda_l 1n
+rvdda vdda_l vdda 0.2
+vvddd vddd_pkg 0 {vdd}
+lvddd vddd_pkg vddd_l 1n
+rvddd vddd_l vddd 0.2
+vvdds vdds_pkg 0 {vdd}
+lvdds vdds_pkg vdds_l 1n
+rvdds vdds_l vdds 0.2
+vvss vss_pkg 0 0
+lvss vss_pkg vss_l 1n
+rvss vss_l vss 0.2
+
+* ----------------------------------------------------------------------------
+* Core with the schematic bias and precharge driver
+* ----------------------------------------------------------------------------
+
+xbias vdda vss en vbn vbp wolra_bias
+cvbn vbn vss 150f
+cvbp vbp vdda 150f
+xpredrv vddd vss en pre quiet vbn vbp pre_bf pre_bq wolra_predrv
+
+xcore vddd vdds vss en quiet wl_en0 vbn vbp pre_bf pre_bq wl1 wl2 wl3 wl4 wl5
++ wl6 wl7 arm q qb valid fl0 fl1 fl2 fl3 fl4 fl5 fl6 fl7 wolra_core
+
+* The other word lines come from their own drivers, held low
+xwldrv1 vddd vss en wl_off quiet vbn vbp wl1 wolra_wldrv
+xwldrv2 vddd vss en wl_off quiet vbn vbp wl2 wolra_wldrv
+xwldrv3 vddd vss en wl_off quiet vbn vbp wl3 wolra_wldrv
+xwldrv4 vddd vss en wl_off quiet vbn vbp wl4 wolra_wldrv
+xwldrv5 vddd vss en wl_off quiet vbn vbp wl5 wolra_wldrv
+xwldrv6 vddd vss en wl_off quiet vbn vbp wl6 wolra_wldrv
+xwldrv7 vddd vss en wl_off quiet vbn vbp wl7 wolra_wldrv
+cwl1 wl1 vss 50f
+cwl2 wl2 vss 50f
+cwl3 wl3 vss 50f
+cwl4 wl4 vss 50f
+cwl5 wl5 vss 50f
+cwl6 wl6 vss 50f
+cwl7 wl7 vss 50f
+
+* Precharge gates of the fifteen data columns outside the core
+xloadf vddd pre_bf vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=15
+xloadq vddd pre_bq vddd vddd sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=15
+cprebf pre_bf vss 60f
+cprebq pre_bq vss 60f
+
+* Cell of row 0 under test, the other rows intact
+rf0 fl0 vss {blown ? rblown : rtie}
+rf1 fl1 vss {rtie}
+rf2 fl2 vss {rtie}
+rf3 fl3 vss {rtie}
+rf4 fl4 vss {rtie}
+rf5 fl5 vss {rtie}
+rf6 fl6 vss {rtie}
+rf7 fl7 vss {rtie}
+
+* Sequencer input loads
+cq q vss 2f
+cvalid valid vss 2f
+
+* ----------------------------------------------------------------------------
+* Sequencer phases from logic, through 1 kohm with 1 ns edges
+* ----------------------------------------------------------------------------
+
+* Fast word from 1.5 us (12.5 ns cycles), quiet word from 2 us (50 ns steps)
+ven en_drv 0 pwl(0 0 50n 0 51n {vdd})
+ren en_drv en 1k
+vquiet quiet_drv 0 pwl(0 0 1.7u 0 1.701u {vdd})
+rquiet quiet_drv quiet 1k
+vpre pre_drv 0
++ pwl(0 {vdd} 1.5u {vdd} 1.501u 0 1.575u 0 1.576u {vdd} 2u {vdd} 2.001u 0 2.25u 0 2.251u {vdd})
+rpre pre_drv pre 1k
+vwl_en0 wl_en0_drv 0
++ pwl(0 0 1.5125u 0 1.5135u {vdd} 1.5625u {vdd} 1.5635u 0 2.05u 0 2.051u {vdd} 2.2u {vdd} 2.201u 0)
+rwl_en0 wl_en0_drv wl_en0 1k
+varm arm_drv 0
++ pwl(0 0 1.5125u 0 1.5135u {vdd} 1.5625u {vdd} 1.5635u 0 2.05u 0 2.051u {vdd} 2.2u {vdd} 2.201u 0)
+rarm arm_drv arm 1k
+vwl_off wl_off_drv 0 0
+rwl_off wl_off_drv wl_off 1k
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+
+.option klu trtol=1
+
+.control
+set num_threads=1
+set filetype=binary
+save wl_en0 arm q valid xcore.stb xcore.xsa.hp xcore.xsa.hn
+tran 2n 2.5u
+write core_intact.raw
+alterparam blown = 1
+reset
+tran 2n 2.5u
+write core_blown.raw
+.endc

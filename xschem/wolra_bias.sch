@@ -55,7 +55,7 @@ C {lab_pin.sym} -400 -30 0 0 {name=l29 sig_type=std_logic lab=NR}
 C {lab_pin.sym} -400 30 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -420 0 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=M13A L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {copies of M1 (not one wide device, which bins differently): 1 uA into M14} 440 -660 0 0 0.2 0.2 {}
+T {three copies of M1 (not one wide device, which bins differently): 0.75 uA into M14} 440 -660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -670 0 1 {name=l32 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 380 -700 0 0 {name=l33 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 420 -730 0 1 {name=l34 sig_type=std_logic lab=VDDA}
@@ -70,25 +70,20 @@ C {lab_pin.sym} 720 -670 0 1 {name=l40 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 680 -700 0 0 {name=l41 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 720 -730 0 1 {name=l42 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 720 -700 0 1 {name=l43 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 850 -700 0 0 {name=M13D L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 870 -670 0 1 {name=l44 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 830 -700 0 0 {name=l45 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 870 -730 0 1 {name=l46 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 870 -700 0 1 {name=l47 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M14 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {VBN reference diode, W=2 L=2 at 1 uA} 440 -160 0 0 0.2 0.2 {}
+T {VBN reference diode, W=2 L=2 at 0.75 uA} 440 -160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -230 0 1 {name=l48 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 380 -200 0 0 {name=l49 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 420 -170 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -200 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=M15 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {VBP reference diode, W=4 L=2 at 1 uA} 740 -360 0 0 0.2 0.2 {}
+T {VBP reference diode, W=4 L=2 at 0.75 uA} 740 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 -370 0 1 {name=l52 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 680 -400 0 0 {name=l53 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 720 -430 0 1 {name=l54 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 720 -400 0 1 {name=l55 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M16A L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {copies of M4: 1 uA out of M15} 440 140 0 0 0.2 0.2 {}
+T {three copies of M4: 0.75 uA out of M15, 3 uA static budget at ff_hot} 440 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 70 0 1 {name=l56 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 380 100 0 0 {name=l57 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 420 130 0 1 {name=l58 sig_type=std_logic lab=VSS}
@@ -103,11 +98,6 @@ C {lab_pin.sym} 720 70 0 1 {name=l64 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 680 100 0 0 {name=l65 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 720 130 0 1 {name=l66 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 100 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 850 100 0 0 {name=M16D L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 870 70 0 1 {name=l68 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 830 100 0 0 {name=l69 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 870 130 0 1 {name=l70 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 870 100 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -400 0 0 {name=M5 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 T {presets KICK while EN is low, minimum size} 1140 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 -370 0 1 {name=l72 sig_type=std_logic lab=KICK}

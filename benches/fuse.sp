@@ -1,5 +1,5 @@
 * =============================================================================
-* fuse.sp  Intact fuse link and reference resistor bench
+* fuse.sp  Intact fuse, link with heads, and reference resistor
 * =============================================================================
 
 .param itest = 100u
@@ -15,13 +15,15 @@ rpre pre pre_in 1k
 vwl wl 0 {vdd}
 rwl wl wl_in 1k
 
-* Column under test: 100 uA into the bitline, link to VSS through a meter
+* Column under test: 100 uA into the bitline, link and heads to VSS through a
+* meter. The intact fuse runs from the select source to FL0.
 xcol vddd 0 pre_in pre_in wl_in 0 0 0 0 0 0 0 bl fl0 0 0 0 0 0 0 0 wolra_col
 ibl 0 bl {itest}
 vfl fl0 0 0
 
-* Reference column: the same current into one of its three cells
-xref vddd 0 pre_in pre_in wl_in 0 0 0 0 0 0 0 blr wolra_refcol
+* Reference column: the same current into one of its three cells, source
+* lines at VSS
+xref vddd 0 pre_in pre_in wl_in 0 0 0 0 0 0 0 blr 0 0 0 0 0 0 0 0 wolra_refcol
 iblr 0 blr {itest}
 
 .control

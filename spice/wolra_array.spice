@@ -2,9 +2,10 @@
 * wolra_array.spice  Fuse array, drivers, latches and strobe
 * =============================================================================
 
-* Fuse lower ends FL<column>_<row> are ports, so that a testbench can place a
-* blown-fuse resistor under any cell. Wire loads are estimates for a first
-* floorplan with 5 um column pitch and 40 um rows.
+* Fuse lower ends FL<column>_<row> and the row source lines SL<row> are ports,
+* so that a testbench can place a fuse resistor between any cell and its line.
+* Wire loads are estimates for a first floorplan with 5 um column pitch and
+* 40 um rows.
 
 .subckt wolra_array VDDD VDDS VSS EN QUIET PRE ARM WL_EN0 WL_EN1 WL_EN2
 + WL_EN3 WL_EN4 WL_EN5 WL_EN6 WL_EN7 VBN VBP D0 D1 D2 D3 D4 D5 D6 D7 D8 D9
@@ -19,7 +20,8 @@
 + FL11_1 FL11_2 FL11_3 FL11_4 FL11_5 FL11_6 FL11_7 FL12_0 FL12_1 FL12_2
 + FL12_3 FL12_4 FL12_5 FL12_6 FL12_7 FL13_0 FL13_1 FL13_2 FL13_3 FL13_4
 + FL13_5 FL13_6 FL13_7 FL14_0 FL14_1 FL14_2 FL14_3 FL14_4 FL14_5 FL14_6
-+ FL14_7 FL15_0 FL15_1 FL15_2 FL15_3 FL15_4 FL15_5 FL15_6 FL15_7
++ FL14_7 FL15_0 FL15_1 FL15_2 FL15_3 FL15_4 FL15_5 FL15_6 FL15_7 SL0 SL1 SL2
++ SL3 SL4 SL5 SL6 SL7
 
 * ----------------------------------------------------------------------------
 * Drivers
@@ -71,7 +73,8 @@ xcol14 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL14 FL14_0
 + FL14_1 FL14_2 FL14_3 FL14_4 FL14_5 FL14_6 FL14_7 wolra_col
 xcol15 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL15 FL15_0
 + FL15_1 FL15_2 FL15_3 FL15_4 FL15_5 FL15_6 FL15_7 wolra_col
-xrefcol VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BLR wolra_refcol
+xrefcol VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BLR SL0 SL1 SL2
++ SL3 SL4 SL5 SL6 SL7 wolra_refcol
 
 * ----------------------------------------------------------------------------
 * Sense latches and strobe
@@ -95,6 +98,33 @@ xsa13 VDDS VSS HOLD STB BL13 BLR D13 DB13 wolra_sa
 xsa14 VDDS VSS HOLD STB BL14 BLR D14 DB14 wolra_sa
 xsa15 VDDS VSS HOLD STB BL15 BLR D15 DB15 wolra_sa
 xstrobe VDDS VSS BLR ARM HOLD STB VALID wolra_strobe
+
+* ----------------------------------------------------------------------------
+* Row source lines
+* ----------------------------------------------------------------------------
+
+* Each line is met1, 0.6 um wide and 100 um long over the 16 column pitches
+* and the reference column's three, strapped to VSS at both ends: 23 ohm end
+* to end at tt with the kit's met1 sheet. The cells of a row are lumped at
+* the middle of its line, which doubles the rise that cells spread along it
+* would see.
+
+rsl0west SL0 VSS sky130_fd_pr__res_generic_m1 w=0.6 l=50
+rsl0east SL0 VSS sky130_fd_pr__res_generic_m1 w=0.6 l=50
+rsl1west SL1 VSS sky130_fd_pr__res_generic_m1 w=0.6 l=50
+rsl1east SL1 VSS sky130_fd_pr__res_generic_m1 w=0.6 l=50
+rsl2west SL2 VSS sky130_fd_pr__res_generic_m1 w=0.6 l=50
+rsl2east SL2 VSS sky130_fd_pr__res_generic_m1 w=0.6 l=50
+rsl3west SL3 VSS sky130_fd_pr__res_generic_m1 w=0.6 l=50
+rsl3east SL3 VSS sky130_fd_pr__res_generic_m1 w=0.6 l=50
+rsl4west SL4 VSS sky130_fd_pr__res_generic_m1 w=0.6 l=50
+rsl4east SL4 VSS sky130_fd_pr__res_generic_m1 w=0.6 l=50
+rsl5west SL5 VSS sky130_fd_pr__res_generic_m1 w=0.6 l=50
+rsl5east SL5 VSS sky130_fd_pr__res_generic_m1 w=0.6 l=50
+rsl6west SL6 VSS sky130_fd_pr__res_generic_m1 w=0.6 l=50
+rsl6east SL6 VSS sky130_fd_pr__res_generic_m1 w=0.6 l=50
+rsl7west SL7 VSS sky130_fd_pr__res_generic_m1 w=0.6 l=50
+rsl7east SL7 VSS sky130_fd_pr__res_generic_m1 w=0.6 l=50
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
@@ -127,6 +157,14 @@ cbl13    BL13    VSS 110f
 cbl14    BL14    VSS 110f
 cbl15    BL15    VSS 110f
 cblr     BLR     VSS 300f
+csl0     SL0     VSS 10f
+csl1     SL1     VSS 10f
+csl2     SL2     VSS 10f
+csl3     SL3     VSS 10f
+csl4     SL4     VSS 10f
+csl5     SL5     VSS 10f
+csl6     SL6     VSS 10f
+csl7     SL7     VSS 10f
 chold    HOLD    VSS 50f
 cstb     STB     VSS 50f
 cd0      D0      VSS 10f

@@ -15,7 +15,8 @@
 + FL11_2 FL11_3 FL11_4 FL11_5 FL11_6 FL11_7 FL12_0 FL12_1 FL12_2 FL12_3
 + FL12_4 FL12_5 FL12_6 FL12_7 FL13_0 FL13_1 FL13_2 FL13_3 FL13_4 FL13_5
 + FL13_6 FL13_7 FL14_0 FL14_1 FL14_2 FL14_3 FL14_4 FL14_5 FL14_6 FL14_7
-+ FL15_0 FL15_1 FL15_2 FL15_3 FL15_4 FL15_5 FL15_6 FL15_7
++ FL15_0 FL15_1 FL15_2 FL15_3 FL15_4 FL15_5 FL15_6 FL15_7 SL0 SL1 SL2 SL3
++ SL4 SL5 SL6 SL7
 
 xbias VDDA VSS EN VBN VBP wolra_bias
 xarray VDDD VDDS VSS EN QUIET PRE ARM WL_EN0 WL_EN1 WL_EN2 WL_EN3 WL_EN4
@@ -31,7 +32,8 @@ xarray VDDD VDDS VSS EN QUIET PRE ARM WL_EN0 WL_EN1 WL_EN2 WL_EN3 WL_EN4
 + FL11_4 FL11_5 FL11_6 FL11_7 FL12_0 FL12_1 FL12_2 FL12_3 FL12_4 FL12_5
 + FL12_6 FL12_7 FL13_0 FL13_1 FL13_2 FL13_3 FL13_4 FL13_5 FL13_6 FL13_7
 + FL14_0 FL14_1 FL14_2 FL14_3 FL14_4 FL14_5 FL14_6 FL14_7 FL15_0 FL15_1
-+ FL15_2 FL15_3 FL15_4 FL15_5 FL15_6 FL15_7 wolra_array
++ FL15_2 FL15_3 FL15_4 FL15_5 FL15_6 FL15_7 SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7
++ wolra_array
 
 * Bias lines run the length of the driver row
 cvbn VBN VSS 150f

@@ -18,6 +18,14 @@ C {ipin.sym} -400 -30 0 0 {name=p9 lab=WL5}
 C {ipin.sym} -400 0 0 0 {name=p10 lab=WL6}
 C {ipin.sym} -400 30 0 0 {name=p11 lab=WL7}
 C {iopin.sym} -400 60 0 0 {name=p12 lab=BLR}
+C {iopin.sym} -400 90 0 0 {name=p13 lab=SL0}
+C {iopin.sym} -400 120 0 0 {name=p14 lab=SL1}
+C {iopin.sym} -400 150 0 0 {name=p15 lab=SL2}
+C {iopin.sym} -400 180 0 0 {name=p16 lab=SL3}
+C {iopin.sym} -400 210 0 0 {name=p17 lab=SL4}
+C {iopin.sym} -400 240 0 0 {name=p18 lab=SL5}
+C {iopin.sym} -400 270 0 0 {name=p19 lab=SL6}
+C {iopin.sym} -400 300 0 0 {name=p20 lab=SL7}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MS00 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=BLR}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=WL0}
@@ -26,7 +34,7 @@ C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
 T {select as in a data cell, x3 for BLR load} -60 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=RR00 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=SRC00}
-C {lab_pin.sym} 200 30 0 0 {name=l6 lab=VSS}
+C {lab_pin.sym} 200 30 0 0 {name=l6 lab=SL0}
 C {lab_pin.sym} 180 0 0 1 {name=l7 lab=VSS}
 T {reference: 1.5 kohm, quiet blown margin} 140 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MS01 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -37,7 +45,7 @@ C {lab_pin.sym} 420 0 0 0 {name=l11 lab=VSS}
 T {select as in a data cell, x3 for BLR load} 340 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=RR01 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l12 lab=SRC01}
-C {lab_pin.sym} 600 30 0 0 {name=l13 lab=VSS}
+C {lab_pin.sym} 600 30 0 0 {name=l13 lab=SL0}
 C {lab_pin.sym} 580 0 0 1 {name=l14 lab=VSS}
 T {reference: 1.5 kohm, quiet blown margin} 540 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MS02 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -48,7 +56,7 @@ C {lab_pin.sym} 820 0 0 0 {name=l18 lab=VSS}
 T {select as in a data cell, x3 for BLR load} 740 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=RR02 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l19 lab=SRC02}
-C {lab_pin.sym} 1000 30 0 0 {name=l20 lab=VSS}
+C {lab_pin.sym} 1000 30 0 0 {name=l20 lab=SL0}
 C {lab_pin.sym} 980 0 0 1 {name=l21 lab=VSS}
 T {reference: 1.5 kohm, quiet blown margin} 940 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MS10 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -59,7 +67,7 @@ C {lab_pin.sym} 1220 0 0 0 {name=l25 lab=VSS}
 T {select as in a data cell, x3 for BLR load} 1140 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 0 0 0 {name=RR10 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l26 lab=SRC10}
-C {lab_pin.sym} 1400 30 0 0 {name=l27 lab=VSS}
+C {lab_pin.sym} 1400 30 0 0 {name=l27 lab=SL1}
 C {lab_pin.sym} 1380 0 0 1 {name=l28 lab=VSS}
 T {reference: 1.5 kohm, quiet blown margin} 1340 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MS11 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -70,7 +78,7 @@ C {lab_pin.sym} 20 300 0 0 {name=l32 lab=VSS}
 T {select as in a data cell, x3 for BLR load} -60 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 200 300 0 0 {name=RR11 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 270 0 0 {name=l33 lab=SRC11}
-C {lab_pin.sym} 200 330 0 0 {name=l34 lab=VSS}
+C {lab_pin.sym} 200 330 0 0 {name=l34 lab=SL1}
 C {lab_pin.sym} 180 300 0 1 {name=l35 lab=VSS}
 T {reference: 1.5 kohm, quiet blown margin} 140 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MS12 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -81,7 +89,7 @@ C {lab_pin.sym} 420 300 0 0 {name=l39 lab=VSS}
 T {select as in a data cell, x3 for BLR load} 340 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 600 300 0 0 {name=RR12 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 270 0 0 {name=l40 lab=SRC12}
-C {lab_pin.sym} 600 330 0 0 {name=l41 lab=VSS}
+C {lab_pin.sym} 600 330 0 0 {name=l41 lab=SL1}
 C {lab_pin.sym} 580 300 0 1 {name=l42 lab=VSS}
 T {reference: 1.5 kohm, quiet blown margin} 540 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MS20 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -92,7 +100,7 @@ C {lab_pin.sym} 820 300 0 0 {name=l46 lab=VSS}
 T {select as in a data cell, x3 for BLR load} 740 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 300 0 0 {name=RR20 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 270 0 0 {name=l47 lab=SRC20}
-C {lab_pin.sym} 1000 330 0 0 {name=l48 lab=VSS}
+C {lab_pin.sym} 1000 330 0 0 {name=l48 lab=SL2}
 C {lab_pin.sym} 980 300 0 1 {name=l49 lab=VSS}
 T {reference: 1.5 kohm, quiet blown margin} 940 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MS21 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -103,7 +111,7 @@ C {lab_pin.sym} 1220 300 0 0 {name=l53 lab=VSS}
 T {select as in a data cell, x3 for BLR load} 1140 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 300 0 0 {name=RR21 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 270 0 0 {name=l54 lab=SRC21}
-C {lab_pin.sym} 1400 330 0 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 1400 330 0 0 {name=l55 lab=SL2}
 C {lab_pin.sym} 1380 300 0 1 {name=l56 lab=VSS}
 T {reference: 1.5 kohm, quiet blown margin} 1340 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MS22 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -114,7 +122,7 @@ C {lab_pin.sym} 20 600 0 0 {name=l60 lab=VSS}
 T {select as in a data cell, x3 for BLR load} -60 650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 200 600 0 0 {name=RR22 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 570 0 0 {name=l61 lab=SRC22}
-C {lab_pin.sym} 200 630 0 0 {name=l62 lab=VSS}
+C {lab_pin.sym} 200 630 0 0 {name=l62 lab=SL2}
 C {lab_pin.sym} 180 600 0 1 {name=l63 lab=VSS}
 T {reference: 1.5 kohm, quiet blown margin} 140 650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MS30 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -125,7 +133,7 @@ C {lab_pin.sym} 420 600 0 0 {name=l67 lab=VSS}
 T {select as in a data cell, x3 for BLR load} 340 650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 600 600 0 0 {name=RR30 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 570 0 0 {name=l68 lab=SRC30}
-C {lab_pin.sym} 600 630 0 0 {name=l69 lab=VSS}
+C {lab_pin.sym} 600 630 0 0 {name=l69 lab=SL3}
 C {lab_pin.sym} 580 600 0 1 {name=l70 lab=VSS}
 T {reference: 1.5 kohm, quiet blown margin} 540 650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MS31 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -136,7 +144,7 @@ C {lab_pin.sym} 820 600 0 0 {name=l74 lab=VSS}
 T {select as in a data cell, x3 for BLR load} 740 650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 600 0 0 {name=RR31 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 570 0 0 {name=l75 lab=SRC31}
-C {lab_pin.sym} 1000 630 0 0 {name=l76 lab=VSS}
+C {lab_pin.sym} 1000 630 0 0 {name=l76 lab=SL3}
 C {lab_pin.sym} 980 600 0 1 {name=l77 lab=VSS}
 T {reference: 1.5 kohm, quiet blown margin} 940 650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MS32 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -147,7 +155,7 @@ C {lab_pin.sym} 1220 600 0 0 {name=l81 lab=VSS}
 T {select as in a data cell, x3 for BLR load} 1140 650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 600 0 0 {name=RR32 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 570 0 0 {name=l82 lab=SRC32}
-C {lab_pin.sym} 1400 630 0 0 {name=l83 lab=VSS}
+C {lab_pin.sym} 1400 630 0 0 {name=l83 lab=SL3}
 C {lab_pin.sym} 1380 600 0 1 {name=l84 lab=VSS}
 T {reference: 1.5 kohm, quiet blown margin} 1340 650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MS40 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -158,7 +166,7 @@ C {lab_pin.sym} 20 900 0 0 {name=l88 lab=VSS}
 T {select as in a data cell, x3 for BLR load} -60 950 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 200 900 0 0 {name=RR40 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 870 0 0 {name=l89 lab=SRC40}
-C {lab_pin.sym} 200 930 0 0 {name=l90 lab=VSS}
+C {lab_pin.sym} 200 930 0 0 {name=l90 lab=SL4}
 C {lab_pin.sym} 180 900 0 1 {name=l91 lab=VSS}
 T {reference: 1.5 kohm, quiet blown margin} 140 950 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MS41 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -169,7 +177,7 @@ C {lab_pin.sym} 420 900 0 0 {name=l95 lab=VSS}
 T {select as in a data cell, x3 for BLR load} 340 950 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 600 900 0 0 {name=RR41 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 870 0 0 {name=l96 lab=SRC41}
-C {lab_pin.sym} 600 930 0 0 {name=l97 lab=VSS}
+C {lab_pin.sym} 600 930 0 0 {name=l97 lab=SL4}
 C {lab_pin.sym} 580 900 0 1 {name=l98 lab=VSS}
 T {reference: 1.5 kohm, quiet blown margin} 540 950 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MS42 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -180,7 +188,7 @@ C {lab_pin.sym} 820 900 0 0 {name=l102 lab=VSS}
 T {select as in a data cell, x3 for BLR load} 740 950 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 900 0 0 {name=RR42 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 870 0 0 {name=l103 lab=SRC42}
-C {lab_pin.sym} 1000 930 0 0 {name=l104 lab=VSS}
+C {lab_pin.sym} 1000 930 0 0 {name=l104 lab=SL4}
 C {lab_pin.sym} 980 900 0 1 {name=l105 lab=VSS}
 T {reference: 1.5 kohm, quiet blown margin} 940 950 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MS50 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -191,7 +199,7 @@ C {lab_pin.sym} 1220 900 0 0 {name=l109 lab=VSS}
 T {select as in a data cell, x3 for BLR load} 1140 950 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 900 0 0 {name=RR50 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 870 0 0 {name=l110 lab=SRC50}
-C {lab_pin.sym} 1400 930 0 0 {name=l111 lab=VSS}
+C {lab_pin.sym} 1400 930 0 0 {name=l111 lab=SL5}
 C {lab_pin.sym} 1380 900 0 1 {name=l112 lab=VSS}
 T {reference: 1.5 kohm, quiet blown margin} 1340 950 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MS51 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -202,7 +210,7 @@ C {lab_pin.sym} 20 1200 0 0 {name=l116 lab=VSS}
 T {select as in a data cell, x3 for BLR load} -60 1250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1200 0 0 {name=RR51 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 1170 0 0 {name=l117 lab=SRC51}
-C {lab_pin.sym} 200 1230 0 0 {name=l118 lab=VSS}
+C {lab_pin.sym} 200 1230 0 0 {name=l118 lab=SL5}
 C {lab_pin.sym} 180 1200 0 1 {name=l119 lab=VSS}
 T {reference: 1.5 kohm, quiet blown margin} 140 1250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MS52 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -213,7 +221,7 @@ C {lab_pin.sym} 420 1200 0 0 {name=l123 lab=VSS}
 T {select as in a data cell, x3 for BLR load} 340 1250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=RR52 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1170 0 0 {name=l124 lab=SRC52}
-C {lab_pin.sym} 600 1230 0 0 {name=l125 lab=VSS}
+C {lab_pin.sym} 600 1230 0 0 {name=l125 lab=SL5}
 C {lab_pin.sym} 580 1200 0 1 {name=l126 lab=VSS}
 T {reference: 1.5 kohm, quiet blown margin} 540 1250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MS60 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -224,7 +232,7 @@ C {lab_pin.sym} 820 1200 0 0 {name=l130 lab=VSS}
 T {select as in a data cell, x3 for BLR load} 740 1250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 1200 0 0 {name=RR60 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 1170 0 0 {name=l131 lab=SRC60}
-C {lab_pin.sym} 1000 1230 0 0 {name=l132 lab=VSS}
+C {lab_pin.sym} 1000 1230 0 0 {name=l132 lab=SL6}
 C {lab_pin.sym} 980 1200 0 1 {name=l133 lab=VSS}
 T {reference: 1.5 kohm, quiet blown margin} 940 1250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MS61 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -235,7 +243,7 @@ C {lab_pin.sym} 1220 1200 0 0 {name=l137 lab=VSS}
 T {select as in a data cell, x3 for BLR load} 1140 1250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 1200 0 0 {name=RR61 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 1170 0 0 {name=l138 lab=SRC61}
-C {lab_pin.sym} 1400 1230 0 0 {name=l139 lab=VSS}
+C {lab_pin.sym} 1400 1230 0 0 {name=l139 lab=SL6}
 C {lab_pin.sym} 1380 1200 0 1 {name=l140 lab=VSS}
 T {reference: 1.5 kohm, quiet blown margin} 1340 1250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MS62 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -246,7 +254,7 @@ C {lab_pin.sym} 20 1500 0 0 {name=l144 lab=VSS}
 T {select as in a data cell, x3 for BLR load} -60 1550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1500 0 0 {name=RR62 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 1470 0 0 {name=l145 lab=SRC62}
-C {lab_pin.sym} 200 1530 0 0 {name=l146 lab=VSS}
+C {lab_pin.sym} 200 1530 0 0 {name=l146 lab=SL6}
 C {lab_pin.sym} 180 1500 0 1 {name=l147 lab=VSS}
 T {reference: 1.5 kohm, quiet blown margin} 140 1550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=MS70 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -257,7 +265,7 @@ C {lab_pin.sym} 420 1500 0 0 {name=l151 lab=VSS}
 T {select as in a data cell, x3 for BLR load} 340 1550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 600 1500 0 0 {name=RR70 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1470 0 0 {name=l152 lab=SRC70}
-C {lab_pin.sym} 600 1530 0 0 {name=l153 lab=VSS}
+C {lab_pin.sym} 600 1530 0 0 {name=l153 lab=SL7}
 C {lab_pin.sym} 580 1500 0 1 {name=l154 lab=VSS}
 T {reference: 1.5 kohm, quiet blown margin} 540 1550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=MS71 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -268,7 +276,7 @@ C {lab_pin.sym} 820 1500 0 0 {name=l158 lab=VSS}
 T {select as in a data cell, x3 for BLR load} 740 1550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 1500 0 0 {name=RR71 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 1470 0 0 {name=l159 lab=SRC71}
-C {lab_pin.sym} 1000 1530 0 0 {name=l160 lab=VSS}
+C {lab_pin.sym} 1000 1530 0 0 {name=l160 lab=SL7}
 C {lab_pin.sym} 980 1500 0 1 {name=l161 lab=VSS}
 T {reference: 1.5 kohm, quiet blown margin} 940 1550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=MS72 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -279,7 +287,7 @@ C {lab_pin.sym} 1220 1500 0 0 {name=l165 lab=VSS}
 T {select as in a data cell, x3 for BLR load} 1140 1550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 1500 0 0 {name=RR72 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 1470 0 0 {name=l166 lab=SRC72}
-C {lab_pin.sym} 1400 1530 0 0 {name=l167 lab=VSS}
+C {lab_pin.sym} 1400 1530 0 0 {name=l167 lab=SL7}
 C {lab_pin.sym} 1380 1500 0 1 {name=l168 lab=VSS}
 T {reference: 1.5 kohm, quiet blown margin} 1340 1550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MPF0 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -8,11 +8,11 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 -60 270 60 270 {}
-L 4 -60 -10 -60 270 {}
-L 4 60 -10 60 270 {}
+L 4 -60 430 60 430 {}
+L 4 -60 -10 -60 430 {}
+L 4 60 -10 60 430 {}
 T {@symname} -50 -30 0 0 0.25 0.25 {}
-T {@name} -50 280 0 0 0.2 0.2 {}
+T {@name} -50 440 0 0 0.2 0.2 {}
 B 5 -62.5 7.5 -57.5 12.5 {name=VDDD dir=inout}
 L 4 -80 10 -60 10 {}
 T {VDDD} -55 4 0 0 0.15 0.15 {}
@@ -52,3 +52,27 @@ T {WL7} -55 224 0 0 0.15 0.15 {}
 B 5 -62.5 247.5 -57.5 252.5 {name=BLR dir=inout}
 L 4 -80 250 -60 250 {}
 T {BLR} -55 244 0 0 0.15 0.15 {}
+B 5 -62.5 267.5 -57.5 272.5 {name=SL0 dir=inout}
+L 4 -80 270 -60 270 {}
+T {SL0} -55 264 0 0 0.15 0.15 {}
+B 5 -62.5 287.5 -57.5 292.5 {name=SL1 dir=inout}
+L 4 -80 290 -60 290 {}
+T {SL1} -55 284 0 0 0.15 0.15 {}
+B 5 -62.5 307.5 -57.5 312.5 {name=SL2 dir=inout}
+L 4 -80 310 -60 310 {}
+T {SL2} -55 304 0 0 0.15 0.15 {}
+B 5 -62.5 327.5 -57.5 332.5 {name=SL3 dir=inout}
+L 4 -80 330 -60 330 {}
+T {SL3} -55 324 0 0 0.15 0.15 {}
+B 5 -62.5 347.5 -57.5 352.5 {name=SL4 dir=inout}
+L 4 -80 350 -60 350 {}
+T {SL4} -55 344 0 0 0.15 0.15 {}
+B 5 -62.5 367.5 -57.5 372.5 {name=SL5 dir=inout}
+L 4 -80 370 -60 370 {}
+T {SL5} -55 364 0 0 0.15 0.15 {}
+B 5 -62.5 387.5 -57.5 392.5 {name=SL6 dir=inout}
+L 4 -80 390 -60 390 {}
+T {SL6} -55 384 0 0 0.15 0.15 {}
+B 5 -62.5 407.5 -57.5 412.5 {name=SL7 dir=inout}
+L 4 -80 410 -60 410 {}
+T {SL7} -55 404 0 0 0.15 0.15 {}

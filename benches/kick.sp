@@ -7,9 +7,13 @@
 * -----------------------------------------------------------------------------
 * Copy B is copy A with its latches held in reset, so A minus B is the step
 * that firing puts on each bitline. cclkin stands in for 16 latch clock inputs.
+* Intact cells are the fuse link with its heads and the 160 ohm bench resistor
+* of the read benches, which makes the worst intact fuse. W=8 draws fifteen
+* links side by side.
 
 .param lref=2.0
-.param lfuse=4
+.param lfuse=1.65
+.param rintact=160
 .param cwblr=350f
 .param cwbl=130f
 .param cclkin=85f
@@ -44,13 +48,19 @@ cblra     blra       0          {cwblr}
 * Data bitline with an intact fuse
 xpda   bla preb vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
 xsda   bla wl fsa 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-xfda   fsa 0 sky130_fd_pr__res_generic_po W=1 L={lfuse} mult=1
+rhta   fsa       topa       {rcp1/8}
+xfda   topa bottoma sky130_fd_pr__res_generic_po W=0.6 L={lfuse} mult=1
+rhba   bottoma   fla        {rcp1/8}
+rina   fla       0          {rintact}
 cbla      bla        0          {cwbl}
 
 * The other fifteen data bitlines, lumped, intact
 xpxa   blxa preb vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 mult=1
 xsxa   blxa wl fxa 0 sky130_fd_pr__nfet_01v8 L=1 W=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0.0048 nrs=0.0048 sa=0 sb=0 sd=0 mult=1
-xfxa   fxa 0 sky130_fd_pr__res_generic_po W=15 L={lfuse} mult=1
+rhtxa  fxa       topxa      {rcp1/120}
+xfxa   topxa bottomxa sky130_fd_pr__res_generic_po W=8 L={lfuse} mult=1
+rhbxa  bottomxa  flxa       {rcp1/120}
+rinxa  flxa      0          {rintact/15}
 cblxa     blxa       0          {15*cwbl}
 
 xstrobea vdda 0 blra arm holda stba valida wolra_strobe
@@ -97,13 +107,19 @@ cblrb     blrb       0          {cwblr}
 * Data bitline with an intact fuse
 xpdb   blb preb vddb vddb sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
 xsdb   blb wl fsb 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-xfdb   fsb 0 sky130_fd_pr__res_generic_po W=1 L={lfuse} mult=1
+rhtb   fsb       topb       {rcp1/8}
+xfdb   topb bottomb sky130_fd_pr__res_generic_po W=0.6 L={lfuse} mult=1
+rhbb   bottomb   flb        {rcp1/8}
+rinb   flb       0          {rintact}
 cblb      blb        0          {cwbl}
 
 * The other fifteen data bitlines, lumped, intact
 xpxb   blxb preb vddb vddb sky130_fd_pr__pfet_01v8 L=0.15 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 mult=1
 xsxb   blxb wl fxb 0 sky130_fd_pr__nfet_01v8 L=1 W=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0.0048 nrs=0.0048 sa=0 sb=0 sd=0 mult=1
-xfxb   fxb 0 sky130_fd_pr__res_generic_po W=15 L={lfuse} mult=1
+rhtxb  fxb       topxb      {rcp1/120}
+xfxb   topxb bottomxb sky130_fd_pr__res_generic_po W=8 L={lfuse} mult=1
+rhbxb  bottomxb  flxb       {rcp1/120}
+rinxb  flxb      0          {rintact/15}
 cblxb     blxb       0          {15*cwbl}
 
 xstrobeb vddb 0 blrb arm holdb stbb validb wolra_strobe

@@ -2,6 +2,7 @@
 * leakage.sp  Power-down leakage after an abort in a quiet word
 * =============================================================================
 
+.include array_rig.sp
 .include read_rig.sp
 
 * ----------------------------------------------------------------------------

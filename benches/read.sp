@@ -2,6 +2,7 @@
 * read.sp  Whole read path with the sequencer, both patterns and modes
 * =============================================================================
 
+.include array_rig.sp
 .include read_rig.sp
 
 * ----------------------------------------------------------------------------

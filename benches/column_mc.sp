@@ -41,11 +41,15 @@ vwl_en7 wl_en7 0 0
 * Run
 * ----------------------------------------------------------------------------
 
-.option klu
+* The held latch inputs float once the pass pair opens. rshunt gives every node
+* 1e12 ohm to ground (under 2 pA) so that Newton converges, and trtol=1 keeps
+* the step short enough to resolve the strobe order.
+.option klu trtol=1 rshunt=1e12
 
 .control
 set num_threads=1
-save half xtop.xarray.stb d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14
+save half xtop.xarray.stb xtop.xarray.hold xtop.xarray.xsa0.holdb
++ xtop.xarray.xsa0.clkb d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14
 + d15
 + xtop.xarray.xsa0.hp xtop.xarray.xsa0.hn
 + xtop.xarray.xsa1.hp xtop.xarray.xsa1.hn
@@ -70,12 +74,24 @@ compose row values 0 1 0
 compose capture values 1.5625e-6 2.2e-6 2.7e-6
 let level = v(half)[0]
 let worst = 10
+let margin = 1
 let errors = 0
 let word = 0
 while word < 3
   let rise = word + 1
   meas tran strobe when v(xtop.xarray.stb)=v(half) rise=$&rise
   let done = capture[word]
+
+  * Pass pair off when HOLD and HOLDB have both crossed mid-supply; tail on
+  * when CLKB is a threshold below the supply
+  let tail_on = 1.5 * level
+  meas tran hold_on when v(xtop.xarray.hold)=v(half) rise=$&rise
+  meas tran pass_off when v(xtop.xarray.xsa0.holdb)=v(half) fall=$&rise
+  meas tran tail when v(xtop.xarray.xsa0.clkb)=$&tail_on fall=$&rise
+  let order = tail - max(hold_on, pass_off)
+  if order lt margin
+    let margin = order
+  end
   foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     meas tran hp find v(xtop.xarray.xsa{$column}.hp) at=$&strobe
     meas tran hn find v(xtop.xarray.xsa{$column}.hn) at=$&strobe
@@ -102,5 +118,6 @@ while word < 3
 end
 let common_quiet = common
 let differential_mv = worst * 1000
-print differential_mv errors common_fast common_quiet
+let tail_margin_ps = margin * 1e12
+print differential_mv errors tail_margin_ps common_fast common_quiet
 .endc

@@ -8,9 +8,9 @@
 
 .param rblown = 5k
 .param blown  = 0
-* Link with heads is 145 ohm at its lowest corner (ff_hot), so 155 ohm brings
-* the intact cell to at least 300 ohm at every corner.
-.param rtie   = 155
+* Link and heads measure 143 ohm at ff_hot, the lowest of the five corners,
+* so 160 ohm in series keeps the intact cell at 300 ohm or more everywhere.
+.param rtie   = 160
 
 * ----------------------------------------------------------------------------
 * Supplies through the package model
@@ -39,7 +39,8 @@ cvbp vbp vdda 150f
 xpredrv vddd vss en pre quiet vbn vbp pre_bf pre_bq wolra_predrv
 
 xcore vddd vdds vss en quiet wl_en0 vbn vbp pre_bf pre_bq wl1 wl2 wl3 wl4 wl5
-+ wl6 wl7 arm q qb valid fl0 fl1 fl2 fl3 fl4 fl5 fl6 fl7 wolra_core
++ wl6 wl7 arm q qb valid fl0 fl1 fl2 fl3 fl4 fl5 fl6 fl7 sl0 sl1 sl2 sl3 sl4
++ sl5 sl6 sl7 wolra_core
 
 * The other word lines come from their own drivers, held low
 xwldrv1 vddd vss en wl_off quiet vbn vbp wl1 wolra_wldrv
@@ -65,15 +66,40 @@ xloadq vddd pre_bq vddd vddd sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 a
 cprebf pre_bf vss 60f
 cprebq pre_bq vss 60f
 
-* Cell of row 0 under test, the other rows intact
-rf0 fl0 vss {blown ? rblown : rtie}
-rf1 fl1 vss {rtie}
-rf2 fl2 vss {rtie}
-rf3 fl3 vss {rtie}
-rf4 fl4 vss {rtie}
-rf5 fl5 vss {rtie}
-rf6 fl6 vss {rtie}
-rf7 fl7 vss {rtie}
+* Cell of row 0 under test, the other rows intact, each on its row's source
+* line: 100 um of met1, 0.6 um wide, returned to VSS at both ends
+rf0 fl0 sl0 {blown ? rblown : rtie}
+rf1 fl1 sl1 {rtie}
+rf2 fl2 sl2 {rtie}
+rf3 fl3 sl3 {rtie}
+rf4 fl4 sl4 {rtie}
+rf5 fl5 sl5 {rtie}
+rf6 fl6 sl6 {rtie}
+rf7 fl7 sl7 {rtie}
+rsl0west sl0 vss sky130_fd_pr__res_generic_m1 w=0.6 l=50
+rsl0east sl0 vss sky130_fd_pr__res_generic_m1 w=0.6 l=50
+csl0 sl0 vss 10f
+rsl1west sl1 vss sky130_fd_pr__res_generic_m1 w=0.6 l=50
+rsl1east sl1 vss sky130_fd_pr__res_generic_m1 w=0.6 l=50
+csl1 sl1 vss 10f
+rsl2west sl2 vss sky130_fd_pr__res_generic_m1 w=0.6 l=50
+rsl2east sl2 vss sky130_fd_pr__res_generic_m1 w=0.6 l=50
+csl2 sl2 vss 10f
+rsl3west sl3 vss sky130_fd_pr__res_generic_m1 w=0.6 l=50
+rsl3east sl3 vss sky130_fd_pr__res_generic_m1 w=0.6 l=50
+csl3 sl3 vss 10f
+rsl4west sl4 vss sky130_fd_pr__res_generic_m1 w=0.6 l=50
+rsl4east sl4 vss sky130_fd_pr__res_generic_m1 w=0.6 l=50
+csl4 sl4 vss 10f
+rsl5west sl5 vss sky130_fd_pr__res_generic_m1 w=0.6 l=50
+rsl5east sl5 vss sky130_fd_pr__res_generic_m1 w=0.6 l=50
+csl5 sl5 vss 10f
+rsl6west sl6 vss sky130_fd_pr__res_generic_m1 w=0.6 l=50
+rsl6east sl6 vss sky130_fd_pr__res_generic_m1 w=0.6 l=50
+csl6 sl6 vss 10f
+rsl7west sl7 vss sky130_fd_pr__res_generic_m1 w=0.6 l=50
+rsl7east sl7 vss sky130_fd_pr__res_generic_m1 w=0.6 l=50
+csl7 sl7 vss 10f
 
 * Sequencer input loads
 cq q vss 2f
@@ -104,7 +130,10 @@ rwl_off wl_off_drv wl_off 1k
 * Run
 * ----------------------------------------------------------------------------
 
-.option klu trtol=1
+* The held latch inputs float once the pass pair opens. rshunt gives every node
+* 1e12 ohm to ground (under 2 pA) so that Newton converges, and trtol=1 keeps
+* the step short enough to resolve the strobe order.
+.option klu trtol=1 rshunt=1e12
 
 .control
 set num_threads=1

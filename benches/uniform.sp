@@ -45,7 +45,10 @@ vwl_en7 wl_en7 0 0
 * Run
 * ----------------------------------------------------------------------------
 
-.option klu
+* The held latch inputs float once the pass pair opens. rshunt gives every node
+* 1e12 ohm to ground (under 2 pA) so that Newton converges, and trtol=1 keeps
+* the step short enough to resolve the strobe order.
+.option klu trtol=1 rshunt=1e12
 
 .control
 set num_threads=1

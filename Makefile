@@ -33,7 +33,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # beside a stray inputs.h, so it works in a folder of its own.
 
 VLNGGEN := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
-RTL     := rtl/wolra_seq_cosim.v rtl/wolra_seq.sv rtl/wolra_clkgate.sv
+RTL     := rtl/wolra_seq_cosim.v rtl/wolra_seq.sv rtl/wolra_cells.sv rtl/wolra_clkgate.sv
 
 cosim: build/cosim/wolra_seq_cosim.so
 

@@ -9,7 +9,7 @@ module wolra_clkgate (
 );
 
 `ifdef WOLRA_KIT_CELLS
-    sky130_fd_sc_hd__dlclkp_1 cell (.CLK(CLK), .GATE(GATE), .GCLK(GCLK));
+    sky130_fd_sc_hd__dlclkp_1 kit_gate (.CLK(CLK), .GATE(GATE), .GCLK(GCLK));
 `else
     // Same function as sky130_fd_sc_hd__dlclkp: a latch open while CLK is low.
     logic enable;

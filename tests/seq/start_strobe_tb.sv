@@ -1,5 +1,5 @@
 // =============================================================================
-// start_strobe_tb.sv  START, DSTB width and wake-up precharge mode
+// start_strobe_tb.sv  START, DSTB width, clock select and power-down order
 // =============================================================================
 
 `timescale 1ns/1ps
@@ -13,8 +13,10 @@ module start_strobe_tb;
     logic [7:0]  wl_en;
     logic [15:0] dout;
     logic [2:0]  waddr;
-    int          failures = 0;
-    int          strobe_cycles;
+    int          checks = 0, failures = 0;
+    int          strobe_cycles, walks;
+    int          select_changes = 0, select_hazards = 0;
+    realtime     last_step = 0, shortest_step = 1e9, drop_time = 0;
 
     wolra_seq #(.SETTLE_STEPS(4)) dut (
         .CLK(clk), .RST_N(rst_n), .EN_IN(en_in), .QUIET_IN(quiet_in), .START(start),
@@ -27,17 +29,50 @@ module start_strobe_tb;
     always @(posedge clk)
         if (dstb) strobe_cycles++;
 
+    always @(posedge busy) walks++;
+
+    // -------------------------------------------------------------------------
+    // Monitors
+    // -------------------------------------------------------------------------
+    // The step clock select may move only while CLK and clk_div4_n are both
+    // low, and no two step edges may come closer than one CLK period.
+
+    // The inputs are read once the prescaler has settled in the same time
+    // step, since in hardware it moves a few gate delays after the select.
+    always @(dut.fast_clock)
+        if (rst_n && $time > 0) begin
+            select_changes++;
+            #0.001;
+            if (clk !== 1'b0 || dut.clk_div4 !== 1'b1) select_hazards++;
+        end
+
+    always @(posedge dut.step_clk)
+        if (rst_n) begin
+            if (last_step > 0 && $realtime - last_step < shortest_step) shortest_step = $realtime - last_step;
+            last_step = $realtime;
+        end
+
+    always @(wl_en or pre)
+        if (wl_en == 8'h00 && !pre) drop_time = $realtime;
+
+    // -------------------------------------------------------------------------
+    // Checks
+    // -------------------------------------------------------------------------
+
+    task automatic check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            $display("FAIL %s", what);
+            failures++;
+        end
+    endtask
+
     task automatic pulse_start;
         @(negedge clk) start = 1'b1;
         @(negedge clk) start = 1'b0;
     endtask
 
-    // One walk from a one-cycle START, checked for BUSY and for one DSTB cycle a word
-    task automatic walk(input logic mode, input int phase);
-        quiet_in = mode;
-        repeat (phase) @(negedge clk);
-        strobe_cycles = 0;
-        pulse_start();
+    task automatic wait_walk;
         fork
             begin
                 wait (busy);
@@ -49,10 +84,17 @@ module start_strobe_tb;
         join_any
         disable fork;
         repeat (8) @(posedge clk);
-        if (strobe_cycles != 8) begin
-            $display("FAIL quiet=%0b phase=%0d: DSTB high for %0d CLK cycles, 8 expected", mode, phase, strobe_cycles);
-            failures++;
-        end
+    endtask
+
+    // One walk from a one-cycle START, checked for one DSTB cycle a word
+    task automatic walk(input logic mode, input int phase);
+        quiet_in = mode;
+        repeat (phase) @(negedge clk);
+        strobe_cycles = 0;
+        pulse_start();
+        wait_walk();
+        check(strobe_cycles == 8, $sformatf("quiet=%0b phase=%0d: DSTB high for %0d CLK cycles, 8 expected",
+                                            mode, phase, strobe_cycles));
     endtask
 
     initial begin
@@ -61,7 +103,7 @@ module start_strobe_tb;
         wait (pre);
         repeat (40) @(posedge clk);
 
-        // A quiet walk leaves the sequencer gated at CLK/4; START then comes
+        // A quiet walk leaves the prescaler running alone; START then comes
         // in each of the four prescaler phases, in both modes.
         walk(1'b1, 0);
         for (int phase = 0; phase < 4; phase++) walk(1'b1, phase);
@@ -69,18 +111,59 @@ module start_strobe_tb;
         walk(1'b1, 1);
         for (int phase = 0; phase < 4; phase++) walk(1'b0, phase);
 
+        // START during a walk is ignored
+        walks = 0;
+        quiet_in = 1'b1;
+        pulse_start();
+        wait (busy);
+        repeat (100) @(posedge clk);
+        pulse_start();
+        wait_walk();
+        repeat (40) @(posedge clk);
+        check(walks == 1, $sformatf("START during a walk gave %0d walks, 1 expected", walks));
+
+        // QUIET_IN counts as it was at START, even if it moves a cycle later
+        quiet_in = 1'b1;
+        strobe_cycles = 0;
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) begin
+            start    = 1'b0;
+            quiet_in = 1'b0;
+        end
+        wait (busy);
+        check(quiet === 1'b1, "QUIET_IN was not taken at START");
+        wait_walk();
+
+        // EN_IN falling in a fast walk: word line and precharge drop first,
+        // EN at least 200 ns later
+        quiet_in = 1'b0;
+        pulse_start();
+        wait (busy);
+        repeat (20) @(posedge clk);
+        en_in = 1'b0;
+        @(negedge en);
+        check(wl_en == 8'h00 && !pre && $realtime - drop_time >= 200.0,
+              $sformatf("abort order: EN fell %.1f ns after WL_EN and PRE", $realtime - drop_time));
+        repeat (20) @(posedge clk);
+        en_in = 1'b1;
+        wait (pre);
+        repeat (40) @(posedge clk);
+        walk(1'b0, 2);
+
         // After a fast walk, power-down and wake-up precharge in quiet mode
         en_in = 1'b0;
         wait (!en);
         repeat (20) @(posedge clk);
         en_in = 1'b1;
         wait (pre);
-        if (!quiet) begin
-            $display("FAIL wake-up precharge after a fast walk is not in quiet mode");
-            failures++;
-        end
+        check(quiet === 1'b1, "wake-up precharge after a fast walk is not in quiet mode");
 
-        $display("%0d passed, %0d failed", 15 - failures, failures);
+        check(select_changes >= 2 && select_hazards == 0,
+              $sformatf("clock select moved %0d times, %0d of them with a mux input high",
+                        select_changes, select_hazards));
+        check(shortest_step >= 12.499, $sformatf("step edges %.3f ns apart", shortest_step));
+
+        $display("%0d passed, %0d failed", checks - failures, failures);
         $finish;
     end
 

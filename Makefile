@@ -8,7 +8,7 @@ XSCHEM_HOME := $(CURDIR)/build/home
 LEAVES     := wolra_bias wolra_wldrv wolra_predrv wolra_col wolra_refcol wolra_sa wolra_strobe
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist cosim check read clean
+.PHONY: all netlist cosim check read flow clean
 
 all: netlist cosim
 
@@ -53,6 +53,14 @@ read: all
 	signoff sim signoff/wolra.toml read --corner tt
 	@for folder in build/signoff/wolra.sim.read/spec/read/tt_*; do \
 	    echo "--- $$folder"; cat $$folder/post.log; done
+
+# -----------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow
+# -----------------------------------------------------------------------------
+# Works in build/flow and prints the flow figures; NUM_CORES sets the threads.
+
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build

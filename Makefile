@@ -8,7 +8,7 @@ XSCHEM_HOME := $(CURDIR)/build/home
 LEAVES     := wolra_bias wolra_wldrv wolra_predrv wolra_col wolra_refcol wolra_sa wolra_strobe
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist cosim check read clean
+.PHONY: all netlist cosim check read flow clean
 
 all: netlist cosim
 
@@ -33,7 +33,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # beside a stray inputs.h, so it works in a folder of its own.
 
 VLNGGEN := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
-RTL     := rtl/wolra_seq_cosim.v rtl/wolra_seq.sv rtl/wolra_clkgate.sv
+RTL     := rtl/wolra_seq_cosim.v rtl/wolra_seq.sv rtl/wolra_cells.sv rtl/wolra_clkgate.sv
 
 cosim: build/cosim/wolra_seq_cosim.so
 
@@ -53,6 +53,14 @@ read: all
 	signoff sim signoff/wolra.toml read --corner tt
 	@for folder in build/signoff/wolra.sim.read/spec/read/tt_*; do \
 	    echo "--- $$folder"; cat $$folder/post.log; done
+
+# -----------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow
+# -----------------------------------------------------------------------------
+# Works in build/flow and prints the flow figures; NUM_CORES sets the threads.
+
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build

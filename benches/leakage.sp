@@ -21,7 +21,10 @@ vstart start_src 0 pwl(0 0 2.5u 0 2.5002u {vdd} 2.5125u {vdd} 2.5127u 0)
 * Run
 * ----------------------------------------------------------------------------
 
-.option klu
+* The held latch inputs and the power-down lines float, and Newton stalls on
+* them at long steps. rshunt gives every node 1e13 ohm to ground, 0.2 pA at
+* 1.98 V, which the measured leakage carries as a small overstatement.
+.option klu rshunt=1e13
 
 .control
 set num_threads=1

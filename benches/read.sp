@@ -21,7 +21,10 @@ vstart start_src 0 pwl(0 0 2.5u 0 2.5002u {vdd} 2.5125u {vdd} 2.5127u 0
 * Run
 * ----------------------------------------------------------------------------
 
-.option klu
+* The held latch inputs float once the pass pair opens. rshunt gives every node
+* 1e12 ohm to ground (under 2 pA) so that Newton converges, and trtol=1 keeps
+* the step short enough to resolve the strobe order.
+.option klu trtol=1 rshunt=1e12
 
 .control
 set num_threads=1

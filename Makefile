@@ -62,5 +62,12 @@ read: all
 flow:
 	flow/run.sh
 
+# Block benches at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold_hv,ss_cold_lowrc,ff_hot_lv,ff_hot_highrc,ff_cold_highrc
+
+crossings: all
+	signoff sim crossings/wolra_crossings.toml bias_startup driver fuse kick column_mc core_read uniform \
+	    --corner $(CROSSINGS) -j $(shell nproc) --out build/crossings
+
 clean:
 	rm -rf build

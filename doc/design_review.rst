@@ -179,3 +179,110 @@ The second review found five more cases, listed in Table 2.
        stay at VSS through a low resistance until HOLD, and only then be
        released.
      - The rule stands in the pending list beside the ground shaping.
+
+The review of the first cut, made on its netlists, benches, sequencer and the
+waveforms of one whole sign-off run, found ten more cases, listed in Table 3.
+The figures in its last column come from ``signoff sim`` runs of the benches
+named there on the schematic, at the corners named; the whole sign-off run
+recorded in the README repeats them at every corner.
+
+.. list-table:: Table 3. Review of the first cut
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - T1
+     - Quiet mode. The latch bank and the strobe draw 3 to 5 mA spikes of
+       about 0.3 ns from an undecoupled VDDS, so the die-side VSS and VDDS
+       move by up to 124 mV and most of the VSS and VDDS pin energy lies
+       above 10 MHz.
+     - high
+     - wolra_decap: MIM capacitance behind a poly resistor between the VDDS
+       pin and the latches' and strobe's supply (VDDSF), returned to the
+       die-side VSS, so each spike closes on the die.
+     - Read bench: quiet_pins_mhz and quiet_bounce_mv held by the project
+       rows quiet_pins and quiet_bounce at every corner, quiet_hf_pct
+       printed. DECAP_RESULT
+   * - T2
+     - Every read bench tied an intact cell's fuse to VSS through 1 mohm, so
+       the intact margins were never shown at the 300 ohm worst intact fuse.
+     - medium
+     - Intact cells read through a 160 ohm bench resistor, which brings the
+       lowest link with heads (143 ohm at ff_hot) to 300 ohm or more.
+     - read, column_mc, uniform and core_read all read at 300 ohm or more.
+       With the first-cut strobe this exposed the quiet strobe order (T4).
+   * - T3
+     - column_mc read its quiet word after a fast one, so it never started a
+       blown cell from the quiet precharge level after an intact read.
+     - medium
+     - column_mc reads a fast word of row 0, then quiet words of row 1 and of
+       row 0, which holds the inverse data on the same bitlines.
+     - column_mc, 40 samples at ss_cold: see bitline_differential in the
+       README.
+   * - T4
+     - Quiet mode. HOLD and STB rose together, so a latch tail could turn on
+       while its pass pair still conducted.
+     - medium
+     - STB starts from a replica of a latch's hold inverter and follows it by
+       three inverters. The column, uniform, core and read benches run with
+       trtol=1 and a 1e12 ohm node shunt, because at the default trtol the
+       column bench stepped over the quiet strobe event in one 2 ns step.
+     - column_mc prints tail_margin_ps (the later of HOLD and HOLDB at
+       mid-supply to CLKB at 75% of VDDS, worst of three words), held by the
+       project row strobe_order (50 ps or more) at every corner: 354 ps at
+       tt, 529 ps at ss_cold, 141 ps at ff_hot, 454 ps at sf_hot, 432 ps at
+       fs_cold. The first-cut strobe gave 12 ps in quiet mode at tt.
+   * - T5
+     - One read run took 13 minutes, and CI over 30 minutes.
+     - medium
+     - The read and column benches share array_rig.sp. The column bench's
+       per-column measures are a loop. The node shunt mends Newton stalls
+       on floating nodes, which had made the leakage bench time out.
+     - CPU figures of the benches and of one CI run are in the README.
+       READ_TIME
+   * - T6
+     - A word whose VALID never comes is not reported, so the SoC keeps stale
+       trim.
+     - medium
+     - Comes with the sequencer bench, with an error output sticky until the
+       next START.
+     - Not run yet: the sequencer bench of the third step.
+   * - T7
+     - The link had no contact heads, so the intact fuse missed the
+       contacts' resistance, and each cell had its own return, so no
+       all-intact word with a shared source line was ever read.
+     - high
+     - The link is W=0.6 L=1.65 with a head of eight poly contacts at each
+       end, modelled as rcp1/8. Each row's source line is one net of 100 um
+       of met1 returned to VSS at both ends, and the reference cells return
+       through it.
+     - fuse bench: intact_ohm 182.5 ohm at tt, 225.1 ohm at ss_cold (limit
+       300). The uniform bench reads an all-intact and an all-blown word in
+       both modes, project row uniform_words: no error at any corner with
+       5 kohm and 10 Mohm, source line rise 16.5 to 27.6 mV.
+   * - T8
+     - The sequencer clocked 6 flops at 80 MHz and 48 at 20 MHz, about
+       33 pJ a quiet word, so the IP missed the 30 pJ main figure.
+     - high
+     - The sequencer was reworked for quiet mode (falling-edge prescaler,
+       Johnson phase counter, gated mode and capture groups) and goes
+       through the stock flow, whose power analysis of one quiet walk gives
+       flow.energy_quiet_pj.
+     - SEQ_RESULT
+   * - T9
+     - The held differential of a blown column rests on the ratio of BL and
+       BLR capacitance, which the layout replaces.
+     - high
+     - The ratio is built into the drawn core.
+     - Not run yet: comes with the drawn core.
+   * - T10
+     - A planted fault on a drawn leaf would be simulated from the unchanged
+       layout.
+     - medium
+     - A second circuit fault patches wolra_bias, which stays schematic: the
+       foot of the start-up leg takes ENB in place of EN.
+     - FAULT_RESULT

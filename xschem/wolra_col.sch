@@ -192,9 +192,9 @@ C {lab_pin.sym} -20 700 0 1 {name=l82 lab=PRE_BF}
 C {lab_pin.sym} 20 670 0 0 {name=l83 lab=VDDD}
 C {lab_pin.sym} 20 700 0 0 {name=l84 lab=VDDD}
 T {fast precharge: 25 ns recharge} -60 750 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 700 0 0 {name=MPQ L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 700 0 0 {name=MPQ L=4 W=0.6 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 730 0 0 {name=l85 lab=BL}
 C {lab_pin.sym} 180 700 0 1 {name=l86 lab=PRE_BQ}
 C {lab_pin.sym} 220 670 0 0 {name=l87 lab=VDDD}
 C {lab_pin.sym} 220 700 0 0 {name=l88 lab=VDDD}
-T {quiet precharge: C_BL/(Kp VDD) about 10 ns} 140 750 0 0 0.15 0.15 {}
+T {quiet precharge W=0.6: 97% of VDD at ss_cold in 250 ns} 140 750 0 0 0.15 0.15 {}

@@ -296,33 +296,33 @@ C {lab_pin.sym} -20 1800 0 1 {name=l170 lab=PRE_BF}
 C {lab_pin.sym} 20 1770 0 0 {name=l171 lab=VDDD}
 C {lab_pin.sym} 20 1800 0 0 {name=l172 lab=VDDD}
 T {fast precharge, x3} -60 1850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1800 0 0 {name=MPQ0 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1800 0 0 {name=MPQ0 L=4 W=0.6 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1830 0 0 {name=l173 lab=BLR}
 C {lab_pin.sym} 180 1800 0 1 {name=l174 lab=PRE_BQ}
 C {lab_pin.sym} 220 1770 0 0 {name=l175 lab=VDDD}
 C {lab_pin.sym} 220 1800 0 0 {name=l176 lab=VDDD}
-T {quiet precharge, x3} 140 1850 0 0 0.15 0.15 {}
+T {quiet precharge W=0.6, x3} 140 1850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=MPF1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1830 0 0 {name=l177 lab=BLR}
 C {lab_pin.sym} 380 1800 0 1 {name=l178 lab=PRE_BF}
 C {lab_pin.sym} 420 1770 0 0 {name=l179 lab=VDDD}
 C {lab_pin.sym} 420 1800 0 0 {name=l180 lab=VDDD}
 T {fast precharge, x3} 340 1850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=MPQ1 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=MPQ1 L=4 W=0.6 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1830 0 0 {name=l181 lab=BLR}
 C {lab_pin.sym} 580 1800 0 1 {name=l182 lab=PRE_BQ}
 C {lab_pin.sym} 620 1770 0 0 {name=l183 lab=VDDD}
 C {lab_pin.sym} 620 1800 0 0 {name=l184 lab=VDDD}
-T {quiet precharge, x3} 540 1850 0 0 0.15 0.15 {}
+T {quiet precharge W=0.6, x3} 540 1850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1800 0 0 {name=MPF2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1830 0 0 {name=l185 lab=BLR}
 C {lab_pin.sym} 780 1800 0 1 {name=l186 lab=PRE_BF}
 C {lab_pin.sym} 820 1770 0 0 {name=l187 lab=VDDD}
 C {lab_pin.sym} 820 1800 0 0 {name=l188 lab=VDDD}
 T {fast precharge, x3} 740 1850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1800 0 0 {name=MPQ2 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1800 0 0 {name=MPQ2 L=4 W=0.6 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1830 0 0 {name=l189 lab=BLR}
 C {lab_pin.sym} 980 1800 0 1 {name=l190 lab=PRE_BQ}
 C {lab_pin.sym} 1020 1770 0 0 {name=l191 lab=VDDD}
 C {lab_pin.sym} 1020 1800 0 0 {name=l192 lab=VDDD}
-T {quiet precharge, x3} 940 1850 0 0 0.15 0.15 {}
+T {quiet precharge W=0.6, x3} 940 1850 0 0 0.15 0.15 {}

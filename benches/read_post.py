@@ -10,11 +10,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from wolra_measure import (MeasureError, corner_mhz, count_errors, crossings, energy_pj, level_at,
-                           read_raw, settle_time, strobed_words, vector, worst)
+                           quiet_supplies, read_raw, settle_time, strobed_words, vector, worst)
 
 COLUMNS = 16
 ROWS = 8
 QUIET_PERIOD = 500e-9
+# The bounce reference lies half a quiet step before the walk, with the
+# precharge and word-line inputs still at rest.
+BOUNCE_MARGIN = 25e-9
 PATTERNS = ("checkerboard", "inverse")
 
 
@@ -70,6 +73,7 @@ def analyse(path, pattern, vdd):
     result["corner"] = [corner_mhz(time, supply, start, QUIET_PERIOD) for start in word_starts]
     result["ground"] = [corner_mhz(time, ground, start, QUIET_PERIOD) for start in word_starts]
     result["energy"] = [energy_pj(time, pins, start, QUIET_PERIOD) for start in word_starts]
+    result["supplies"] = quiet_supplies(wave, word_starts, QUIET_PERIOD, BOUNCE_MARGIN)
     lines = [vector(wave, f"xtop.xarray.bl{c}") for c in range(COLUMNS)] + [vector(wave, "xtop.xarray.blr")]
     result["precharged"] = [min(level_at(time, line, start) for line in lines) / vdd for start in word_starts]
     return result
@@ -96,6 +100,12 @@ def main():
     print(f"wl_to_dstb_ns = {worst(d for r in results for d in r['wl_to_dstb']) * 1e9:.4f}")
     print(f"quiet_corner_mhz = {worst(c for r in results for c in r['corner']):.4f}")
     print(f"quiet_ground_mhz = {worst(c for r in results for c in r['ground']):.4f}")
+    for pin in ("vddd", "vdds", "vdda", "vss"):
+        share = worst(r["supplies"]["hf_by_pin"][pin] for r in results)
+        print(f"quiet {pin} pin: {share:6.2f}% of its switching energy above 10 MHz")
+    print(f"quiet_pins_mhz = {worst(r['supplies']['pins_mhz'] for r in results):.4f}")
+    print(f"quiet_bounce_mv = {worst(r['supplies']['bounce_mv'] for r in results):.4f}")
+    print(f"quiet_hf_pct = {worst(r['supplies']['hf_pct'] for r in results):.4f}")
     print(f"energy_quiet_pj = {worst(sum(r['energy']) / len(r['energy']) for r in results):.4f}")
     print(f"bl_precharged_pct = {worst((p for r in results for p in r['precharged']), larger_is_worse=False) * 100:.3f}")
     return 0

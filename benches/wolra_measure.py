@@ -123,6 +123,64 @@ def corner_mhz(time, current, start, period, step=0.1e-9, padding=16):
     return float(frequency[magnitude >= THREE_DB * magnitude.max()].max() / 1e6)
 
 
+def hf_share_pct(time, current, start, period, cutoff=10e6, step=0.1e-9):
+    """Share of the spectral energy of one period of a pin current above cutoff, in %.
+
+    The current is resampled and its mean removed as in corner_mhz; the energy
+    of each one-sided bin is weighted as Parseval's relation asks.
+    """
+    if period <= 0 or start < time[0] or start + period > time[-1] + step / 2:
+        raise MeasureError(f"window {start:.4g} s + {period:.4g} s lies outside the run")
+    count = int(round(period / step))
+    samples = np.interp(start + step * np.arange(count), time, current)
+    scale = np.abs(samples).sum()
+    samples = samples - samples.mean()
+    power = np.abs(np.fft.rfft(samples)) ** 2
+    power[1:(count + 1) // 2] *= 2
+    if not np.sqrt(power.sum()) > 1e-9 * scale:
+        raise MeasureError("the current is constant over the window")
+    frequency = np.fft.rfftfreq(count, step)
+    return float(100 * power[frequency > cutoff].sum() / power.sum())
+
+
+def bounce_mv(time, nodes, reference, stop):
+    """Largest deviation of any node from its own level at reference, over [reference, stop], in mV."""
+    if not time[0] <= reference < stop <= time[-1]:
+        raise MeasureError(f"bounce window {reference:.4g} s to {stop:.4g} s is empty or outside the run")
+    inside = (time > reference) & (time < stop)
+    deviations = []
+    for node in nodes:
+        before = level_at(time, node, reference)
+        window = np.concatenate(([level_at(time, node, stop)], node[inside]))
+        deviations.append(float(np.abs(window - before).max()) * 1e3)
+    return worst(deviations)
+
+
+def quiet_supplies(wave, starts, period, margin):
+    """Supply figures of a quiet walk whose words start at starts.
+
+    The bounce reference lies margin before the first word, and its window
+    ends with the last word. Returns pins_mhz (VDDS and VSS pin currents),
+    bounce_mv (die-side VDDD, VDDS, VDDA and VSS) and hf_pct (every pin), each
+    the worst over pins and words, and hf_by_pin for the log.
+    """
+    starts = sorted(starts)
+    if not starts:
+        raise MeasureError("no quiet word to measure")
+    time = vector(wave, "time")
+    currents = {pin: vector(wave, f"i(v{pin})") for pin in ("vddd", "vdds", "vdda", "vss")}
+    nodes = [vector(wave, pin) for pin in ("vddd", "vdds", "vdda", "vss")]
+    hf_by_pin = {pin: worst(hf_share_pct(time, current, start, period) for start in starts)
+                 for pin, current in currents.items()}
+    return {
+        "pins_mhz": worst(corner_mhz(time, currents[pin], start, period)
+                          for pin in ("vdds", "vss") for start in starts),
+        "bounce_mv": bounce_mv(time, nodes, starts[0] - margin, starts[-1] + period),
+        "hf_pct": worst(hf_by_pin.values()),
+        "hf_by_pin": hf_by_pin,
+    }
+
+
 def energy_pj(time, pins, start, period):
     """Energy drawn through the given (voltage, current) pins over one window, in pJ."""
     stop = start + period

@@ -10,8 +10,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from wolra_measure import (MeasureError, corner_mhz, count_errors, crossings, energy_pj, read_raw,
-                           settle_time, strobed_words, vector, worst)
+from wolra_measure import (MeasureError, bounce_mv, corner_mhz, count_errors, crossings, energy_pj,
+                           hf_share_pct, quiet_supplies, read_raw, settle_time, strobed_words, vector, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -72,6 +72,106 @@ def test_flat_current_fails():
     time = np.linspace(0, 1e-6, 1001)
     with pytest.raises(MeasureError):
         corner_mhz(time, np.full_like(time, 1e-3), 0, 500e-9)
+
+
+# -----------------------------------------------------------------------------
+# Quiet supplies
+# -----------------------------------------------------------------------------
+
+def quiet_case():
+    wave = read_raw(CASES / "quiet_pins.raw")
+    bounce = read_raw(CASES / "bounce.raw")
+    for name in ("vddd", "vdds", "vdda", "vss"):
+        wave[name] = np.interp(wave["time"], bounce["time"], bounce[name])
+    for name in ("i(vvddd)", "i(vvdda)"):
+        wave[name] = np.full_like(wave["time"], 1e-6) + 1e-9 * np.sin(2 * math.pi * 2e6 * wave["time"])
+    return wave
+
+
+def test_pins_corner_is_the_widest_pulse():
+    wave = quiet_case()
+    figures = quiet_supplies(wave, [0.0, 500e-9], 500e-9, 0.0)
+    assert figures["pins_mhz"] == pytest.approx(gaussian_corner_mhz(5e-9, 250e-9), rel=0.05)
+
+
+def test_pins_corner_in_both_orders():
+    wave = quiet_case()
+    time, supply, ground = wave["time"], wave["i(vvdds)"], wave["i(vvss)"]
+    assert corner_mhz(time, supply, 0.0, 500e-9) == pytest.approx(gaussian_corner_mhz(8e-9, 300e-9), rel=0.05)
+    assert corner_mhz(time, ground, 0.0, 500e-9) == pytest.approx(gaussian_corner_mhz(30e-9, 250e-9), rel=0.05)
+    wave["i(vvdds)"], wave["i(vvss)"] = ground, supply
+    forward = quiet_supplies(quiet_case(), [0.0, 500e-9], 500e-9, 0.0)["pins_mhz"]
+    swapped = quiet_supplies(wave, [500e-9, 0.0], 500e-9, 0.0)["pins_mhz"]
+    assert swapped == pytest.approx(forward)
+    only_first = quiet_supplies(quiet_case(), [0.0], 500e-9, 0.0)["pins_mhz"]
+    assert only_first == pytest.approx(gaussian_corner_mhz(8e-9, 300e-9), rel=0.05)
+
+
+def test_bounce_of_known_steps():
+    wave = read_raw(CASES / "bounce.raw")
+    nodes = [wave[name] for name in ("vddd", "vdds", "vdda", "vss")]
+    assert bounce_mv(wave["time"], nodes, 100e-9, 440e-9) == pytest.approx(6.0, rel=1e-6)
+    assert bounce_mv(wave["time"], nodes, 100e-9, 449e-9) == pytest.approx(6.0, rel=1e-3)
+    assert bounce_mv(wave["time"], nodes, 100e-9, 450e-9) == pytest.approx(9.0, rel=1e-6)
+    assert bounce_mv(wave["time"], nodes[::-1], 100e-9, 450e-9) == pytest.approx(9.0, rel=1e-6)
+    assert bounce_mv(wave["time"], nodes[::-1], 100e-9, 580e-9) == pytest.approx(9.0, rel=1e-6)
+    # VDDA's step counts only from a reference before it
+    assert bounce_mv(wave["time"], nodes[2:3], 100e-9, 580e-9) == pytest.approx(0.0, abs=1e-9)
+    assert bounce_mv(wave["time"], nodes[2:3], 10e-9, 580e-9) == pytest.approx(3.0, rel=1e-6)
+
+
+def test_bounce_window_comes_from_the_words():
+    wave = quiet_case()
+    assert quiet_supplies(wave, [500e-9, 100e-9], 500e-9, 50e-9)["bounce_mv"] == pytest.approx(9.0, rel=1e-6)
+    assert quiet_supplies(wave, [100e-9], 300e-9, 50e-9)["bounce_mv"] == pytest.approx(6.0, rel=1e-6)
+    # A reference 80 ns before a word at 120 ns lies before the VDDA step
+    assert quiet_supplies(wave, [120e-9], 150e-9, 80e-9)["bounce_mv"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_bounce_window_outside_run_fails():
+    wave = read_raw(CASES / "bounce.raw")
+    with pytest.raises(MeasureError):
+        bounce_mv(wave["time"], [wave["vss"]], 100e-9, 700e-9)
+    with pytest.raises(MeasureError):
+        bounce_mv(wave["time"], [wave["vss"]], -10e-9, 300e-9)
+    with pytest.raises(MeasureError):
+        bounce_mv(wave["time"], [wave["vss"]], 300e-9, 300e-9)
+
+
+def test_hf_share_of_known_split():
+    wave = read_raw(CASES / "hf_split.raw")
+    assert hf_share_pct(wave["time"], wave["i(vvddd)"], 0.0, 500e-9) == pytest.approx(20.0, abs=0.2)
+    assert hf_share_pct(wave["time"], wave["i(vvss)"], 0.0, 500e-9) == pytest.approx(50.0, abs=0.2)
+    assert hf_share_pct(wave["time"], wave["i(vvss)"], 0.0, 500e-9, cutoff=40e6) == pytest.approx(0.0, abs=0.2)
+
+
+def test_hf_share_picks_the_worst_pin():
+    split = read_raw(CASES / "hf_split.raw")
+    wave = quiet_case()
+    for name, other in (("i(vvddd)", "i(vvss)"), ("i(vvss)", "i(vvddd)")):
+        wave[name] = np.interp(wave["time"], split["time"], split["i(vvss)"], right=1e-3)
+        wave[other] = np.interp(wave["time"], split["time"], split["i(vvddd)"], right=1e-3)
+        figures = quiet_supplies(wave, [0.0], 500e-9, 0.0)
+        assert figures["hf_pct"] == pytest.approx(50.0, abs=0.2)
+        assert figures["hf_by_pin"][name[3:-1]] == pytest.approx(50.0, abs=0.2)
+
+
+def test_flat_current_has_no_share():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasureError):
+        hf_share_pct(time, np.full_like(time, 1e-3), 0, 500e-9)
+
+
+def test_quiet_supplies_without_a_pin_fails():
+    wave = quiet_case()
+    del wave["i(vvdds)"]
+    with pytest.raises(MeasureError):
+        quiet_supplies(wave, [0.0], 500e-9, 0.0)
+
+
+def test_quiet_supplies_without_words_fails():
+    with pytest.raises(MeasureError):
+        quiet_supplies(quiet_case(), [], 500e-9, 0.0)
 
 
 # -----------------------------------------------------------------------------

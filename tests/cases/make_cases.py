@@ -43,6 +43,32 @@ def main():
     fast = [gaussian(t, 250e-9, 8e-9, 5e-12) for t in time]
     write_ascii(HERE / "two_pins.raw", ["time", "i(vvddd)", "i(vvss)"], [time, slow, fast])
 
+    # Two quiet words on VDDS and VSS: the widest corner is the 5 ns pulse on
+    # VSS in the second word
+    time = [index * STEP for index in range(2 * COUNT)]
+    supply = [gaussian(t, 300e-9, 8e-9, 2e-12) + gaussian(t, 800e-9, 30e-9, 2e-12) for t in time]
+    ground = [gaussian(t, 250e-9, 30e-9, 2e-12) + gaussian(t, 750e-9, 5e-9, 2e-12) for t in time]
+    write_ascii(HERE / "quiet_pins.raw", ["time", "i(vvdds)", "i(vvss)"], [time, supply, ground])
+
+    # Die-side nodes: VDDA steps 3 mV before the reference at 100 ns, VDDS
+    # drops 6 mV at 300 ns, VSS bounces 9 mV at 450 ns, VDDD sits 0.2 mV low
+    # throughout. The largest bounce after the reference is VSS, 9 mV.
+    time = [index * STEP for index in range(COUNT)]
+    vddd = [1.7998 for t in time]
+    vdds = [1.8 - (6e-3 if t >= 300e-9 else 0.0) for t in time]
+    vdda = [1.8 + (3e-3 if t >= 50e-9 else 0.0) for t in time]
+    vss = [9e-3 * max(0.0, 1 - abs(t - 450e-9) / 2e-9) for t in time]
+    write_ascii(HERE / "bounce.raw", ["time", "vddd", "vdds", "vdda", "vss"], [time, vddd, vdds, vdda, vss])
+
+    # Sines of whole cycles over a 500 ns word: 4 MHz and 20 MHz at half its
+    # amplitude on VDDD (20% above 10 MHz), 6 MHz and 30 MHz of equal amplitude
+    # on VSS (50%), each on an offset that the mean removal takes away
+    def sines(t, low, high, ratio):
+        return 1e-3 + 1e-4 * (math.sin(2 * math.pi * low * t) + ratio * math.sin(2 * math.pi * high * t))
+    supply = [sines(t, 4e6, 20e6, 0.5) for t in time]
+    ground = [sines(t, 6e6, 30e6, 1.0) for t in time]
+    write_ascii(HERE / "hf_split.raw", ["time", "i(vvddd)", "i(vvss)"], [time, supply, ground])
+
     # A binary file cut short after its header
     header = ("Title: cut short\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
               "No. Variables: 2\nNo. Points: 100\nVariables:\n\t0\ttime\ttime\n\t1\ti(vvddd)\tcurrent\nBinary:\n")

@@ -33,7 +33,7 @@ save i(vvddd) i(vvdds) i(vvdda) i(vvss) vddd vdds vdda vss pre quiet arm
 + xtop.xarray.bl3 xtop.xarray.bl4 xtop.xarray.bl5 xtop.xarray.bl6
 + xtop.xarray.bl7 xtop.xarray.bl8 xtop.xarray.bl9 xtop.xarray.bl10
 + xtop.xarray.bl11 xtop.xarray.bl12 xtop.xarray.bl13 xtop.xarray.bl14
-+ xtop.xarray.bl15 xtop.xarray.blr
++ xtop.xarray.bl15 xtop.xarray.blr xtop.vddsf
 tran 2n 7.6u
 write read_pattern0.raw
 alterparam pattern = 1

@@ -18,7 +18,11 @@
 + FL15_0 FL15_1 FL15_2 FL15_3 FL15_4 FL15_5 FL15_6 FL15_7
 
 xbias VDDA VSS EN VBN VBP wolra_bias
-xarray VDDD VDDS VSS EN QUIET PRE ARM WL_EN0 WL_EN1 WL_EN2 WL_EN3 WL_EN4
+
+* Latches and strobe run from VDDSF, so their spikes close on the die
+xdecaps VDDS VDDSF VSS wolra_decap
+
+xarray VDDD VDDSF VSS EN QUIET PRE ARM WL_EN0 WL_EN1 WL_EN2 WL_EN3 WL_EN4
 + WL_EN5 WL_EN6 WL_EN7 VBN VBP D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13
 + D14 D15 VALID FL0_0 FL0_1 FL0_2 FL0_3 FL0_4 FL0_5 FL0_6 FL0_7 FL1_0 FL1_1
 + FL1_2 FL1_3 FL1_4 FL1_5 FL1_6 FL1_7 FL2_0 FL2_1 FL2_2 FL2_3 FL2_4 FL2_5

@@ -95,16 +95,15 @@ def test_pins_corner_is_the_widest_pulse():
 
 
 def test_pins_corner_in_both_orders():
-    wave = quiet_case()
-    time, supply, ground = wave["time"], wave["i(vvdds)"], wave["i(vvss)"]
-    assert corner_mhz(time, supply, 0.0, 500e-9) == pytest.approx(gaussian_corner_mhz(8e-9, 300e-9), rel=0.05)
-    assert corner_mhz(time, ground, 0.0, 500e-9) == pytest.approx(gaussian_corner_mhz(30e-9, 250e-9), rel=0.05)
-    wave["i(vvdds)"], wave["i(vvss)"] = ground, supply
-    forward = quiet_supplies(quiet_case(), [0.0, 500e-9], 500e-9, 0.0)["pins_mhz"]
-    swapped = quiet_supplies(wave, [500e-9, 0.0], 500e-9, 0.0)["pins_mhz"]
-    assert swapped == pytest.approx(forward)
-    only_first = quiet_supplies(quiet_case(), [0.0], 500e-9, 0.0)["pins_mhz"]
-    assert only_first == pytest.approx(gaussian_corner_mhz(8e-9, 300e-9), rel=0.05)
+    # First word: VDDS (8 ns) is the wider corner; second word: VSS (5 ns)
+    first, second = gaussian_corner_mhz(8e-9, 300e-9), gaussian_corner_mhz(5e-9, 250e-9)
+    assert quiet_supplies(quiet_case(), [0.0], 500e-9, 0.0)["pins_mhz"] == pytest.approx(first, rel=0.05)
+    assert quiet_supplies(quiet_case(), [500e-9], 500e-9, 0.0)["pins_mhz"] == pytest.approx(second, rel=0.05)
+    swapped = quiet_case()
+    swapped["i(vvdds)"], swapped["i(vvss)"] = swapped["i(vvss)"], swapped["i(vvdds)"]
+    for wave in (quiet_case(), swapped):
+        for starts in ([0.0, 500e-9], [500e-9, 0.0]):
+            assert quiet_supplies(wave, starts, 500e-9, 0.0)["pins_mhz"] == pytest.approx(second, rel=0.05)
 
 
 def test_bounce_of_known_steps():

@@ -41,7 +41,7 @@ leakage bench at ff_hot run past its 30-minute time-out. Over the first
 0.1 ms of that bench the transient took 18,200 Newton iterations, against
 10,900 without the cell, with time steps falling back from 250 ns to 16 ns
 again and again in power-down. An ideal resistor in place of the kit's
-brought it to 12,700, and so did an ideal capacitor in place of the MIM
-units, so the cause was not isolated further. The final sizing (1.37 kohm,
+brought it to 12,700, and an ideal capacitor in place of the MIM units to
+13,100, so the cause was not isolated further. The final sizing (1.37 kohm,
 102 pF) took 12,200 iterations over the same 0.1 ms, and the whole leakage
 bench at ff_hot finished in 21 minutes of CPU time with 6.8 nA.

@@ -42,9 +42,11 @@ vwl_en7 wl_en7 0 0
 * ----------------------------------------------------------------------------
 
 * The held latch inputs float once the pass pair opens. rshunt gives every node
-* 1e12 ohm to ground (under 2 pA) so that Newton converges, and trtol=1 keeps
-* the step short enough to resolve the strobe order.
-.option klu trtol=1 rshunt=1e12
+* 1e12 ohm to ground (under 2 pA) so that Newton converges. With the VDDS
+* decoupling the supplies no longer ring, and at the default chgtol of 10 fC
+* the step control let one 0.5 ns step cover the whole quiet strobe event, so
+* trtol=1 and chgtol=0.1 fC keep the small strobe and latch nodes resolved.
+.option klu trtol=1 rshunt=1e12 chgtol=1e-16
 
 .control
 set num_threads=1

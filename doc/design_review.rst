@@ -38,8 +38,9 @@ The first review found ten faults, listed in Table 1.
      - Driver bench: quiet word-line pulse corner 8.0 MHz at tt, 5.5 MHz at
        sf_hot, 9.3 MHz at ff_hot. Read bench: quiet_corner_mhz of 4.6 to
        5.6 MHz over the five corners (limit 10 MHz). The bitline level when
-       precharge turns off is 99.6% of VDD at tt but 92.3% at ss_cold and
-       95.3% at sf_hot, under the 97% budget, and stands open.
+       precharge turns off was 92.3% of VDD at ss_cold with a W=0.42 quiet
+       precharge device; at W=0.6 it is 96.9% (read bench, ss_cold, 5 kohm),
+       still just under the 97% budget, and stands open.
    * - R2
      - Fast mode, intact column. Every line keeps discharging after the
        crossing, so a latch fired three gate delays later sees both inputs
@@ -52,16 +53,18 @@ The first review found ten faults, listed in Table 1.
        mode (column_typical). Read bench: no error in either mode at any
        corner. In quiet mode the lines still collapse within about 5 ns of
        the select threshold and HOLD and STB rise together, which left one
-       trial sizing failing at tt; the strobe order stands open. HOLD comes 0.18 ns after the crossing at tt
-       and 0.29 ns at ss_cold (kick bench), against a budget of 0.15 ns.
+       trial sizing failing at tt; T4 below mends the strobe order. HOLD
+       comes 0.18 ns after the crossing at tt and 0.29 ns at ss_cold (kick
+       bench), against a budget of 0.15 ns, which stands open.
    * - R3
      - Quiet walk at tt. A sequencer clocked at 80 MHz costs far more than
        the 30 pJ main figure allows.
      - high
      - The sequencer is gated to CLK/4 in quiet mode by a clock gate of the
        kit's kind, and its energy is added to the analog pins' by a goal.
-     - Not run yet: the flow's power analysis comes with the sequencer's
-       flow in the third step. The goal stands open in the pending list.
+     - The flow's power analysis of one quiet walk gives 14.32 pJ a quiet
+       word after the rework of T8. With the analog pins the goal reads about
+       34 pJ against 30 pJ and stands open in the pending list.
    * - R4
      - Latch kickback on a shared BLR pulls the intact margin below 5 sigma.
      - medium-high
@@ -95,14 +98,18 @@ The first review found ten faults, listed in Table 1.
      - medium-high
      - sf_hot and fs_cold carry low and high passives.
      - quiet_corner at sf_hot in the sign-off run. The driver bench shows
-       ff_hot, not sf_hot, as the fastest word-line pulse (9.3 MHz). Not run
-       yet: the crossing runs outside CI belong to the second step.
+       ff_hot, not sf_hot, as the fastest word-line pulse (9.3 MHz). The
+       crossing runs (doc/crossings.rst) give 6.39 MHz for that pulse at ff,
+       1.62 V, 70 C with low passives, and no error in the column, core and
+       uniform benches there.
    * - R8
      - Quiet mode at tt. The bitlines dump their charge into VSS within a
        few nanoseconds of the word line crossing the select threshold.
      - medium
-     - The read bench prints quiet_ground_mhz for the VSS pin. The ground
-       current is shaped in the second step.
+     - The read bench prints quiet_ground_mhz for the VSS pin, and the
+       project row quiet_pins holds the VDDS and VSS pin corners to 10 MHz
+       since the VDDS decoupling of T1. The ground return itself is not
+       shaped (pending list).
      - Read bench at tt: quiet_ground_mhz 19.8 MHz with 5 kohm blown fuses
        and 73.8 MHz with 10 Mohm. No row judges it. The FFT script's test
        holds two pulses of known corner on two pins.
@@ -206,7 +213,11 @@ recorded in the README repeats them at every corner.
        die-side VSS, so each spike closes on the die.
      - Read bench: quiet_pins_mhz and quiet_bounce_mv held by the project
        rows quiet_pins and quiet_bounce at every corner, quiet_hf_pct
-       printed. DECAP_RESULT
+       printed. Read bench with 5 kohm and 10 Mohm fuses at tt, ss_cold,
+       ff_hot and sf_hot: die-side bounce 2.2 to 3.4 mV (92.9 mV at tt
+       before), VDDS and VSS pin corner 4.9 to 5.6 MHz (257.6 MHz at tt
+       before). The first quiet word after a fast walk refills the
+       capacitor and costs 1.6 pJ more than the other words at tt.
    * - T2
      - Every read bench tied an intact cell's fuse to VSS through 1 mohm, so
        the intact margins were never shown at the 300 ohm worst intact fuse.
@@ -243,7 +254,10 @@ recorded in the README repeats them at every corner.
        per-column measures are a loop. The node shunt mends Newton stalls
        on floating nodes, which had made the leakage bench time out.
      - CPU figures of the benches and of one CI run are in the README.
-       READ_TIME
+       One read run took 8 to 13 minutes on the shared machine, still over
+       the 7-minute budget, and the column bench about 80 to 150 s a sample
+       with the finer step. One CI run on a clean clone took 3149 s, over
+       the 30-minute aim, which stands in the pending list.
    * - T6
      - A word whose VALID never comes is not reported, so the SoC keeps stale
        trim.
@@ -272,7 +286,12 @@ recorded in the README repeats them at every corner.
        Johnson phase counter, gated mode and capture groups) and goes
        through the stock flow, whose power analysis of one quiet walk gives
        flow.energy_quiet_pj.
-     - SEQ_RESULT
+     - Flow bench (flow/run.sh): no route violation, setup and hold slack
+       0.394 and 0.377 ns at the slow Liberty and 4.537 and 0.119 ns at the
+       fast one with a 5% derate, flow.energy_quiet_pj 14.32 pJ, leakage
+       3486 nW at the fast Liberty. The goal quiet_energy_all_pins_pj reads
+       about 34 pJ against 30 pJ and stands open; a second rework reached
+       12.9 pJ and was not landed (doc/failures/sequencer-quiet-energy.rst).
    * - T9
      - The held differential of a blown column rests on the ratio of BL and
        BLR capacitance, which the layout replaces.
@@ -285,4 +304,7 @@ recorded in the README repeats them at every corner.
      - medium
      - A second circuit fault patches wolra_bias, which stays schematic: the
        foot of the start-up leg takes ENB in place of EN.
-     - FAULT_RESULT
+     - The bias fault raises the bias current with EN low from 0.03 nA to
+       63 uA at tt, so bias_powerdown (10 nA, every corner) catches it. The
+       drain-side fuse fault moves the held differential by only about 6%
+       (column bench) and fails no row, so it stands in the pending list.

@@ -4,11 +4,15 @@ WOLRA reads the 128-bit poly eFuse trim bank (eight words of 16 bits) of a
 wrist-worn ECG and bioimpedance chip on SKY130. A word is read by precharging
 16 data bitlines and one reference bitline, raising one word line, and letting
 each bitline discharge through its res_generic_po fuse link, which sits on the
-source side of a 4 um2 select transistor. A crossing detector on the reference
-bitline (res_high_po reference cells of about 2 kohm, scaled x3) makes each
-StrongARM latch hold its bitline and its own tap of the reference bitline, and
-then fires the 16 latches, so the strobe tracks the discharge in both modes.
-A SystemVerilog sequencer walks the eight words and shifts them out.
+source side of a 4 um2 select transistor and returns through its row's shared
+source line. A crossing detector on the reference bitline (res_high_po
+reference cells of about 1.5 kohm, scaled x3, on the same source lines) makes
+each StrongARM latch hold its bitline and its own tap of the reference
+bitline, and then fires the 16 latches from a replica of their hold inverter,
+so each latch compares two held nodes and the strobe tracks the discharge in
+both modes. The latches and the strobe run from VDDS through wolra_decap, an
+on-die MIM filter, so their spikes close on the die. A SystemVerilog
+sequencer walks the eight words and shifts them out.
 
 The QUIET pin selects the mode. Fast mode (boot) reads a word in 100 ns. Quiet
 mode reads a word in 500 ns with word-line and precharge drivers starved by a
@@ -22,53 +26,80 @@ raised-cosine (MORAC) pulse with its corner below 10 MHz.
              |                wolra_wldrv x8 ----WL[7:0]--->|            |             |
   QUIET -----------------------------^        wolra_col x16 (BL[15:0]) --+--> wolra_sa x16 --> D[15:0]
                                               wolra_refcol (BLR) --------+--> wolra_strobe --> HOLD, STB, VALID
+                                              wolra_decap (VDDS -> VDDSF for the latches and strobe)
   CLK, RST_N, EN_IN, QUIET_IN, START --> wolra_seq --> EN, QUIET, PRE, WL_EN[7:0], ARM
                                                    --> DOUT[15:0], DSTB, WADDR[2:0], BUSY
 ```
 
+The sequencer's DOUT, WADDR, BUSY and DSTB change after a falling edge of
+CLK and are sampled by the SoC on the next falling edge, as the flow's
+constraints assume. DSTB lasts one CLK cycle a word in both modes.
+
 ## 1 Results
 
-The table gives the first-cut figures. Every figure comes from the schematic
-(xschem leaves with junction areas and estimated wire loads, no extracted
-layout), from the whole sign-off run `signoff run signoff/wolra.toml` made by
-.ci/run on a clean clone of this revision; none comes from the model or an
-extracted layout. Corners are those of the specification: tt (1.8 V, 27 C), ss_cold
+Every figure below comes from the schematic (xschem leaves with junction
+areas and estimated wire loads, no extracted layout), from the whole sign-off
+run `signoff run signoff/wolra.toml` made by .ci/run on a clean clone of this
+revision, except the sequencer's figures, which come from the gate-level flow
+(routed netlist, kit Liberty). None comes from the model or an extracted
+layout. Corners are those of the specification: tt (1.8 V, 27 C), ss_cold
 (1.62 V, 0 C, high passives), ff_hot (1.98 V, 70 C, low passives), sf_hot
 (1.62 V, 70 C, low passives) and fs_cold (1.62 V, 0 C, high passives).
 
 The results are listed below. "Worst" is the worst value over the row's
 corners and its fuse values (5 kohm and 10 Mohm blown fuses where the row sets
-them).
+them). The worst intact fuse of every read bench is 300 ohm or more.
 
 | Row | Figure | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
 | read_typical | read.errors | 0 bits | 0 | tt | met |
 | read_corners | read.errors | 0 bits | 0 | all five corners | met |
-| fast_latency | read.latency_fast_ns | 60 ns | 7.08 ns | ss_cold | met |
-| quiet_corner | read.quiet_corner_mhz | 10 MHz | 5.63 MHz | ff_hot | met |
-| quiet_corner_stretch | read.quiet_corner_mhz | 5 MHz | 5.63 MHz | ff_hot | missed (stretch) |
-| quiet_energy | read.energy_quiet_pj, analog pins | 30 pJ | 19.9 pJ | tt | met |
-| leakage | leakage.analog_na | 200 nA | 6.8 nA | ff_hot | met |
-| bitline_differential | column_mc.differential_mv, 40 samples | 0 mV | 46.1 mV | ss_cold | met |
-| latch_offset_sigma | latch_mc.offset_mv, 40 samples | reported | 7.29 mV | ss_cold | measured |
-| differential_over_offset_sigma | goal | 5 | 6.32 | ss_cold | met |
-| bias_startup | bias_startup.settle_us | 2 us | 0.65 us | fs_cold | met |
-| intact_fuse | fuse.intact_ohm | 300 ohm | 206 ohm | ss_cold | met |
-| column_typical | column_mc.errors (project row) | 0 bits | 0 | tt | met |
+| fast_latency | read.latency_fast_ns | 60 ns | 7.34 ns | ss_cold | met |
+| quiet_corner | read.quiet_corner_mhz | 10 MHz | 5.75 MHz | ff_hot | met |
+| quiet_corner_stretch | read.quiet_corner_mhz | 5 MHz | 5.75 MHz | ff_hot | missed (stretch) |
+| quiet_energy | read.energy_quiet_pj, analog pins | 30 pJ | 20.0 pJ | tt | met |
+| sequencer_energy | flow.energy_quiet_pj | reported | 14.3 pJ | tt Liberty | measured |
+| quiet_energy_all_pins_pj | goal, analog pins and sequencer | 30 pJ | 34.3 pJ | tt | missed |
+| leakage | leakage.analog_na | 200 nA | 7.4 nA | ff_hot | met |
+| sequencer_leakage | flow.leakage_nw | reported | 3487 nW | fast Liberty | measured |
+| bitline_differential | column_mc.differential_mv, 40 samples | 0 mV | 136.5 mV | ss_cold | met |
+| latch_offset_sigma | latch_mc.offset_mv, 40 samples | reported | 4.63 mV | ss_cold | measured |
+| differential_over_offset_sigma | goal | 5 | 29.5 | ss_cold | met |
+| bias_startup | bias_startup.settle_us | 2 us | 0.72 us | fs_cold | met |
+| intact_fuse | fuse.intact_ohm, link with heads | 300 ohm | 225 ohm | ss_cold | met |
+| flow_route | flow.route_violations | 0 | 0 | flow | met |
+| flow_setup_slow, flow_hold_slow | flow slack, 5% derate | 0 ns | 0.394, 0.377 ns | slow Liberty | met |
+| flow_setup_fast, flow_hold_fast | flow slack, 5% derate | 0 ns | 4.537, 0.119 ns | fast Liberty | met |
+| column_typical (project) | column_mc.errors | 0 bits | 0 | tt | met |
+| uniform_words (project) | uniform.errors, all-intact and all-blown words | 0 bits | 0 | all five corners | met |
+| strobe_order (project) | column_mc.tail_margin_ps | 50 ps | 270 ps | ff_hot | met |
+| bias_powerdown (project) | bias_startup.ileak_na | 10 nA | 0.065 nA | sf_hot | met |
+| quiet_pins (project) | read.quiet_pins_mhz, VDDS and VSS pins | 10 MHz | 9.13 MHz | ff_hot, 10 Mohm | met |
+| quiet_bounce (project) | read.quiet_bounce_mv, die-side nodes | 10 mV | 4.39 mV | ff_hot | met |
+| core_read (wolra_core.toml) | core_read.errors | 0 bits | 0 on the schematic | all five corners | not measured (no layout) |
 
-The model, the sequencer bench, its reset test and flow, the sequencer's energy
-and leakage, and the goal that adds the sequencer's energy to the analog pins
-are not built yet and stand in signoff/pending.
+The model, the sequencer bench and its reset test are not built yet, and the
+energy goal is missed; each stands in signoff/pending with the planted
+drain-side fuse fault, which no row catches. The sequencer's slow and fast
+Liberty are the kit's ss_n40C_1v60 and ff_100C_1v95, which bracket the
+specification's temperature range.
 
 The benches also print figures that no row judges, listed below.
 
 | Figure | tt | Range over the corners |
 |---|---|---|
 | WL_EN to DSTB, fast mode | 50.0 ns | 50.0 ns |
-| quiet_ground_mhz, VSS pin | 19.9 MHz (5 kohm) | 10.3 to 84.8 MHz |
-| bitline level when precharge turns off, quiet | 99.6% of VDD | 92.4% (ss_cold) to 100% |
-| bias unit current | 0.99 uA | 0.77 to 1.31 uA |
-| bias static current | 2.49 uA | 1.94 to 3.26 uA |
+| quiet_ground_mhz, VSS pin | 5.5 MHz (5 kohm) | 5.25 to 9.13 MHz |
+| quiet_hf_pct, worst pin (VDDA) and word | 99.3% | 98.6 to 99.4% |
+| bitline level when precharge turns off, quiet | 99.9% of VDD | 96.6% (ss_cold) to 100% |
+| quiet energy with 10 Mohm blown fuses | 15.3 pJ | 11.9 to 19.7 pJ |
+| bias unit current | 0.75 uA | 0.58 to 0.99 uA |
+| bias static current | 1.99 uA | 1.55 to 2.60 uA |
+
+quiet_hf_pct stays near 99% because its worst pin is VDDA, whose switching
+current is a fraction of a microampere; VDDD, VDDS and VSS read 4 to 15% in
+the words after the first. The block benches were also run at the crossings
+of the ranges, outside CI (doc/crossings.rst).
 
 ## 2 Use
 
@@ -83,14 +114,18 @@ signoff/pending.
 | `make` | netlists the leaves from xschem and builds the sequencer for d_cosim |
 | `make check` | runs the tests of the measurements and the sequencer |
 | `make read` | reads all eight words at tt in both modes, both patterns, and prints the words, energy, latency and corner |
+| `make flow` | takes the sequencer through the stock OpenROAD flow and prints its slack, violations, energy and leakage |
+| `make crossings` | runs the block benches at the crossings of the ranges, outside CI (doc/crossings.rst) |
 | `signoff sim signoff/wolra.toml BENCH --corner tt` | runs one bench at one corner |
 | `bash .ci/run` | the whole of CI: build, tests, sign-off, open items |
 
-One whole CI run (`bash .ci/run` on a clean clone, 8 cores, sharing them with
-one other read run) took 1843 s of wall time and 11,060 CPU seconds (182 min
-26 s user and 1 min 55 s system, as .ci/run prints). An earlier run with the
-cores to itself took 1635 s, and there the ten read runs took about 7,800 CPU
-seconds (13 minutes each).
+One whole CI run (`bash .ci/run` on a clean clone of this revision, 8 cores,
+sharing them with other simulations of the project) took 3149 s of wall time
+and 313 minutes 55 s of CPU time (311 min 14 s user and 2 min 40 s system, as
+.ci/run prints). That misses the 30-minute aim and stands in signoff/pending.
+The 40 column-bench samples, which now take about 2 minutes each with the
+finer step that resolves the strobe, and the ten read runs of 8 to 13 minutes
+set it.
 
 ## 3 Layout of the project
 
@@ -98,8 +133,10 @@ seconds (13 minutes each).
 |---|---|
 | xschem/ | leaf schematics and symbols |
 | spice/ | wolra_array, wolra_top and wolra_core, hand-written SPICE |
-| rtl/ | wolra_seq.sv, its clock gate and the d_cosim wrapper |
+| rtl/ | wolra_seq.sv, its kit-cell wrappers and clock gate, and the d_cosim wrapper |
+| flow/ | the sequencer's stock-flow configuration, constraints and analysis script |
+| crossings/ | the configuration of the crossing runs |
 | benches/ | ngspice decks, the read bench's post script and its measurements |
-| signoff/ | wolra.toml, the locked limits and the list of open items |
-| doc/ | design review and notes on design failures |
+| signoff/ | wolra.toml, wolra_core.toml, the locked limits and the list of open items |
+| doc/ | design review, crossing runs and notes on design failures |
 | tests/ | measurement and sequencer tests, cases/, faults/ |

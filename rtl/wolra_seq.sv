@@ -26,28 +26,30 @@ module wolra_seq #(
     // -------------------------------------------------------------------------
     // Phase table
     // -------------------------------------------------------------------------
-    // A word is one turn of a five-bit Johnson counter, one step a state:
+    // A word is two halves of five steps. count is a three-bit twisted ring on
+    // the step clock that skips 100, and half toggles when count[1] falls,
+    // which it does only as count wraps from 110 to 000:
     //
-    //   state   phase   quiet step   fast cycle
-    //   S0      00000   0            0            precharge off
-    //   S1      00001   1            1            word line on
-    //   S2      00011   2            2
-    //   S3      00111   3            3, 4         held two cycles in fast mode
-    //   S4      01111   4            5            capture, strobe, word line off
-    //   S5      11111   5            -            precharge on (quiet)
-    //   S6-S7           6, 7         -            skipped in fast mode
-    //   S8      11000   8            6            precharge on (fast)
-    //   S9      10000   9            7            rest state between walks
+    //   state   half  count   quiet step   fast cycle
+    //   S0      0     000     0            0            precharge off
+    //   S1      0     001     1            1            word line on
+    //   S2      0     011     2            2
+    //   S3      0     111     3            3, 4         held two cycles in fast mode
+    //   S4      0     110     4            5            capture, strobe, word line off
+    //   S5      1     000     5            6            precharge on
+    //   S6-S8   1             6 to 8       -            skipped in fast mode
+    //   S9      1     110     9            7            rest state between walks
     //
-    // Only one bit moves on every transition that an output can see, so
-    // the two-input decodes below cannot glitch. The fast jump from S4 to S8
-    // moves four bits, none of which changes a decode. While PRE and the word
-    // line are masked, the counter also times settling (whole turns from S5),
-    // the wake-up precharge (S5 to S9) and the drain.
+    // The word line decode is count[0] in the first half and the precharge
+    // decode is half. Neither bit moves at the wrap, and half moves only after
+    // it, so the outputs cannot glitch. The fast jump from S5 to S9 and the
+    // abort jump from S5 to S8 only raise count bits, so half keeps its value.
+    // While PRE and the word line are masked, the counter also times settling
+    // (whole turns from S5), the wake-up precharge (S5 to S9) and the drain.
 
-    localparam logic [4:0] S0 = 5'b00000;
-    localparam logic [4:0] S5 = 5'b11111;
-    localparam logic [4:0] S8 = 5'b11000;
+    localparam logic [2:0] FIRST = 3'b000;
+    localparam logic [2:0] THIRD = 3'b111;
+    localparam logic [2:0] LAST  = 3'b110;
 
     // Settling runs whole turns from S5, so that the wake-up precharge
     // follows as S5 to S9
@@ -84,48 +86,69 @@ module wolra_seq #(
     // Phase counter
     // -------------------------------------------------------------------------
 
-    logic [4:0] phase, phase_next;
+    logic [2:0] count, count_next;
+    logic       half, half_n;
+    logic [2:0] word;
     logic [1:0] fast_cycle;
     logic       en_meta, en_sync;
     logic       allow, ignore_start, start_seen, start_quiet;
-    logic [7:0] select;
     state_t     state;
 
-    wire in_s3 = phase[2] && !phase[3];
-    wire in_s4 = phase[3] && !phase[4];
-    wire in_s9 = phase[4] && !phase[3];
+    wire at_last = count[1] && !count[0];
+    wire in_s3   = !half && count[2] && count[0];
+    wire in_s4   = !half && at_last;
+    wire in_s5   = half && !count[1] && !count[0];
+    wire in_s9   = half && at_last;
 
     wire run         = state == WALK && en_sync;
     wire walk_begins = state == IDLE && start_seen && en_sync && !fast_clock;
+    wire walk_done   = in_s9 && word == '0;
     wire fast_hold   = fast_clock && in_s3 && fast_cycle == 2'd3;
 
     always_comb begin
         logic advance;
 
         advance = walk_begins
-               || (run && !(in_s9 && select[0]))
+               || (run && !walk_done)
                || state == SETTLE
                || (state == WAKE && !in_s9)
                || (state == DRAIN && !fast_clock);
 
         if (state == OFF)
-            phase_next = S5;
+            count_next = FIRST;
+        else if (state == WALK && !en_sync && fast_clock && in_s5)
+            // Abort in fast cycle 6: the drain runs on from S8, one step
+            // ahead of the S9 of cycle 7, as in the fast order
+            count_next = THIRD;
         else if (!advance || (run && fast_hold))
-            phase_next = phase;
-        else if (run && fast_clock && in_s4)
-            phase_next = S8;
+            count_next = count;
+        else if (run && fast_clock && in_s5)
+            count_next = LAST;
+        else if (at_last)
+            count_next = FIRST;
         else
-            phase_next = {phase[3:0], !phase[4]};
+            count_next = {count[1:0], !count[2]};
     end
 
     always_ff @(posedge step_clk or negedge RST_N)
         if (!RST_N) begin
-            phase   <= S0;
+            count   <= FIRST;
             en_meta <= 1'b0;
         end else begin
-            phase   <= phase_next;
+            count   <= count_next;
             en_meta <= EN_IN;
         end
+
+    // The reset state is S5, so half comes from the toggle's inverted output
+    wolra_toggle #(.FALLING(1'b1)) half_toggle (.CLK(count[1]), .RST_N, .Q(half_n), .QN(half));
+
+    // Word count
+    // It moves as half rises, after the word line has dropped. BUSY never
+    // changes on a step edge that raises half.
+    always_ff @(posedge half or negedge RST_N)
+        if (!RST_N)    word <= '0;
+        else if (BUSY) word <= word + 3'd1;
+        else           word <= '0;
 
     // -------------------------------------------------------------------------
     // START flags
@@ -144,12 +167,12 @@ module wolra_seq #(
     // Clocked only on the edges where one of its registers changes. en_sync
     // is the second synchroniser stage of EN_IN. allow masks PRE and the word
     // line. It falls only on edges where both decodes stay as they are (the
-    // counter holds in a walk, and keeps phase[4] high and the word line
-    // decode low in the wake-up precharge), and rises only with phase[4] at
-    // the start of the wake-up precharge. fast_cycle counts the step edges of
-    // fast clocking modulo 4 from the first one of the walk, which came from
-    // clk_div4, so it gives the prescaler state without sampling the
-    // prescaler, whose outputs move with every fast step edge.
+    // counter holds in a walk or jumps within the second half, and keeps half
+    // high and the word line decode low in the wake-up precharge), and rises
+    // only with half at the start of the wake-up precharge. fast_cycle counts
+    // the step edges of fast clocking modulo 4 from the first one of the walk,
+    // which came from clk_div4, so it gives the prescaler state without
+    // sampling the prescaler, whose outputs move with every fast step edge.
 
     state_t     state_next;
     logic [2:0] turns, turns_next;
@@ -204,7 +227,7 @@ module wolra_seq #(
                         fast_next   = !start_quiet;
                     end
                 WALK:
-                    if (in_s9 && select[0]) begin
+                    if (walk_done) begin
                         state_next  = IDLE;
                         busy_next   = 1'b0;
                         ignore_next = 1'b0;
@@ -262,35 +285,39 @@ module wolra_seq #(
     // -------------------------------------------------------------------------
     // Capture group
     // -------------------------------------------------------------------------
-    // Clocked on the edge into S4 and to reload the word select. The select
-    // moves on the falling edge of the same clock, after the word line has
-    // dropped. captured is cleared outside S3 to S7, so that it is low when
-    // the strobe window opens and a word without VALID gives no pulse.
+    // Clocked once a word, as S4 begins, and only when the latches have
+    // fired. The S4 decode is a clock of its own, so the group puts no load
+    // on the step clock. BUSY stands for run there: it never changes on an
+    // edge into S4, and run differs from it only while the counter holds.
+    // In reset the step clock stands in for the decode, so that the group
+    // sees edges while it is held.
+    //
+    // captured is cleared outside S2 to S4, so that it is low when the strobe
+    // window opens on a word without VALID. It is also cleared as BUSY falls,
+    // because an abort can hold the counter in S4, and DSTB must still come
+    // once.
 
-    logic capture, reload, captured;
+    logic s4_clock, captured;
 
-    assign capture = run && in_s3 && !fast_hold;
-    assign reload  = !BUSY && select != 8'h01;
+    wolra_phaseclock capture_phase (.HALF(half), .COUNT(count[1:0]), .STEP(step_clk), .RST_N,
+                                    .CLK(s4_clock));
 
-    wolra_clkgate capture_gate (.CLK(step_clk), .GATE(capture || reload || !RST_N), .GCLK(capture_clk));
+    wolra_clkgate capture_gate (.CLK(s4_clock), .GATE((BUSY && VALID) || !RST_N), .GCLK(capture_clk));
 
     always_ff @(posedge capture_clk or negedge RST_N)
         if (!RST_N) begin
             DOUT  <= '0;
             WADDR <= '0;
-        end else if (capture && VALID) begin
+        end else begin
             DOUT  <= D;
-            WADDR <= {|select[7:4], |{select[7:6], select[3:2]}, |{select[7], select[5], select[3], select[1]}};
+            WADDR <= word;
         end
 
-    always_ff @(posedge capture_clk or negedge phase[2])
-        if (!phase[2]) captured <= 1'b0;
-        else           captured <= capture && VALID;
+    wire window_clear = half || !count[1] || !BUSY;
 
-    always_ff @(negedge capture_clk or negedge RST_N)
-        if (!RST_N)    select <= 8'h01;
-        else if (BUSY) select <= {select[6:0], select[7]};
-        else           select <= 8'h01;
+    always_ff @(posedge capture_clk or posedge window_clear)
+        if (window_clear) captured <= 1'b0;
+        else              captured <= 1'b1;
 
     // -------------------------------------------------------------------------
     // Outputs
@@ -298,9 +325,10 @@ module wolra_seq #(
     // In quiet mode the strobe is the second CLK cycle of S4, where the
     // prescaler is in state 10.
 
-    assign PRE   = allow && phase[4];
-    assign ARM   = allow && phase[0] && !phase[3];
-    assign WL_EN = select & {8{ARM}};
+    assign PRE = allow && half;
+    assign ARM = allow && !half && count[0];
+
+    wolra_wordline word_line (.WORD(word), .ARM, .WL_EN);
 
     wolra_strobegate strobe_gate (.WINDOW(captured && in_s4), .BYPASS(fast_clock), .SLOW(clk_div4),
                                   .FAST_N(clk_div2_n), .PULSE(DSTB));

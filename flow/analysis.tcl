@@ -23,6 +23,7 @@ if {$step eq "extract"} {
 }
 
 set ::clock_tree_built 1
+set ::wolra_analysis    1
 read_sdc $::env(WOLRA_SDC)
 read_spef $work/route.spef
 

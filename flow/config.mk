@@ -35,6 +35,7 @@ export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 # Floorplan, timing repair and reports
 # -----------------------------------------------------------------------------
 
+export ABC_AREA               = 1
 export CORE_UTILIZATION       = 65
 export PLACE_DENSITY          = 0.80
 
@@ -49,7 +50,7 @@ export SKIP_CTS_REPAIR_TIMING = 1
 # Trees only below the gates, which clock once a word or less. CLK and the
 # step clock each drive a handful of pins, and a buffer there would cost
 # more than the registers it drives.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
                   -buf_list sky130_fd_sc_hd__clkbuf_2 -clk_nets "mode_clk capture_clk"
 export POST_CTS_TCL           = $(WOLRA_ROOT)/flow/post_cts.tcl
 

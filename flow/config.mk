@@ -47,11 +47,11 @@ export SETUP_SLACK_MARGIN     = 0.1
 export TNS_END_PERCENT        = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 
-# Trees only below the gates, which clock once a word or less. CLK and the
-# step clock each drive a handful of pins, and a buffer there would cost
-# more than the registers it drives.
+# A tree only below the mode gate. CLK and the step clock each drive a
+# handful of pins, and the capture clock pulses once a word, so a buffer
+# there would cost more than it saves.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
-                  -buf_list sky130_fd_sc_hd__clkbuf_2 -clk_nets "mode_clk capture_clk"
+                  -buf_list sky130_fd_sc_hd__clkbuf_2 -clk_nets "mode_clk"
 export POST_CTS_TCL           = $(WOLRA_ROOT)/flow/post_cts.tcl
 
 # The ports face the analog core and the SoC side by side, a few microns

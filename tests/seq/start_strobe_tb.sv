@@ -1,5 +1,5 @@
 // =============================================================================
-// start_strobe_tb.sv  START, DSTB width, clock select and power-down order
+// start_strobe_tb.sv  START, DSTB, word order, clocks and power-down order
 // =============================================================================
 
 `timescale 1ns/1ps
@@ -16,6 +16,7 @@ module start_strobe_tb;
     int          checks = 0, failures = 0;
     int          strobe_cycles, walks;
     int          select_changes = 0, select_hazards = 0;
+    int          captures, strobes, order_errors = 0, overlaps = 0;
     realtime     last_step = 0, shortest_step = 1e9, drop_time = 0;
 
     wolra_seq #(.SETTLE_STEPS(4)) dut (
@@ -30,6 +31,24 @@ module start_strobe_tb;
         if (dstb) strobe_cycles++;
 
     always @(posedge busy) walks++;
+
+    // Words of a walk come out in order, each with its own data
+    always @(posedge busy) begin
+        captures = 0;
+        strobes  = 0;
+    end
+
+    always @(posedge dut.capture_clk)
+        if (rst_n) captures++;
+
+    always @(posedge dstb) begin
+        if (busy && (waddr !== 3'(strobes) || dout !== d)) order_errors++;
+        strobes++;
+    end
+
+    // Precharge and word line never overlap
+    always @(wl_en or pre)
+        if (rst_n && pre && wl_en != 8'h00) overlaps++;
 
     // -------------------------------------------------------------------------
     // Monitors
@@ -86,7 +105,8 @@ module start_strobe_tb;
         repeat (8) @(posedge clk);
     endtask
 
-    // One walk from a one-cycle START, checked for one DSTB cycle a word
+    // One walk from a one-cycle START, checked for one DSTB cycle and one
+    // capture clock edge a word
     task automatic walk(input logic mode, input int phase);
         quiet_in = mode;
         repeat (phase) @(negedge clk);
@@ -95,6 +115,28 @@ module start_strobe_tb;
         wait_walk();
         check(strobe_cycles == 8, $sformatf("quiet=%0b phase=%0d: DSTB high for %0d CLK cycles, 8 expected",
                                             mode, phase, strobe_cycles));
+        check(captures == 8, $sformatf("quiet=%0b phase=%0d: %0d capture edges, 8 expected",
+                                       mode, phase, captures));
+    endtask
+
+    // EN_IN falls two step edges before S4 ends (in S2 of a quiet walk, in
+    // the first cycle of S3 of a fast one), so that the abort holds the
+    // counter in S4 after its capture edge: DSTB must still come for one
+    // CLK cycle only
+    task automatic abort_in_s4(input logic mode);
+        quiet_in = mode;
+        pulse_start();
+        wait (busy);
+        wait (!dut.half && (mode ? dut.count == 3'b011 : dut.count == 3'b111 && dut.fast_cycle == 2'd3));
+        @(posedge clk) en_in = 1'b0;
+        strobe_cycles = 0;
+        @(negedge en);
+        check(strobe_cycles == 1, $sformatf("quiet=%0b abort held in S4: DSTB high for %0d CLK cycles, 1 expected",
+                                            mode, strobe_cycles));
+        repeat (20) @(posedge clk);
+        en_in = 1'b1;
+        wait (pre);
+        repeat (40) @(posedge clk);
     endtask
 
     initial begin
@@ -158,6 +200,12 @@ module start_strobe_tb;
         wait (pre);
         check(quiet === 1'b1, "wake-up precharge after a fast walk is not in quiet mode");
 
+        // Aborts that hold the counter in S4
+        abort_in_s4(1'b1);
+        abort_in_s4(1'b0);
+
+        check(order_errors == 0, $sformatf("%0d strobes with the wrong address or data", order_errors));
+        check(overlaps == 0, $sformatf("precharge and word line high together %0d times", overlaps));
         check(select_changes >= 2 && select_hazards == 0,
               $sformatf("clock select moved %0d times, %0d of them with a mux input high",
                         select_changes, select_hazards));

@@ -68,6 +68,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
         set_false_path -hold -from $busy_flop -to [get_cells word*]
         set_false_path -hold -from $busy_flop -to [get_pins capture_gate.kit_gate/GATE]
     }
+
     set_clock_groups -physically_exclusive -group $fast_group -group $quiet_group
 
     set_propagated_clock [all_clocks]

@@ -250,10 +250,18 @@ module wolra_seq #(
             fast_next = 1'b0;
     end
 
+    // The gate opens on every step edge where a register of the group can
+    // change, which is a few more edges than those where one does. It reads
+    // the state and the two counter decodes only, so that the logic behind
+    // it does not follow every counter bit as a comparison of the next state
+    // with the present one would.
     assign mode_change = en_meta != en_sync
-                      || {state_next, en_next, quiet_next, busy_next, allow_next, ignore_next, fast_next, turns_next,
-                          fast_cycle_next}
-                      != {state, EN, QUIET, BUSY, allow, ignore_start, fast_clock, turns, fast_cycle};
+                      || fast_clock
+                      || (state == OFF && en_sync)
+                      || (state != OFF && state != DRAIN && !en_sync)
+                      || (state == IDLE && start_seen)
+                      || (state == WALK && walk_done)
+                      || ((state == SETTLE || state == WAKE || state == DRAIN) && (in_s4 || in_s9));
 
     wolra_clkgate mode_gate (.CLK(step_clk), .GATE(mode_change || !RST_N), .GCLK(mode_clk));
 

@@ -62,9 +62,9 @@ The first review found ten faults, listed in Table 1.
      - high
      - The sequencer is gated to CLK/4 in quiet mode by a clock gate of the
        kit's kind, and its energy is added to the analog pins' by a goal.
-     - The flow's power analysis of one quiet walk gives 14.32 pJ a quiet
-       word after the rework of T8. With the analog pins the goal reads about
-       34 pJ against 30 pJ and stands open in the pending list.
+     - The flow's power analysis of one quiet walk gives 11.99 pJ a quiet
+       word after the three reworks of T8. With the analog pins the goal
+       reads 32.0 pJ against 30 pJ and stands open in the pending list.
    * - R4
      - Latch kickback on a shared BLR pulls the intact margin below 5 sigma.
      - medium-high
@@ -282,16 +282,20 @@ recorded in the README repeats them at every corner.
      - The sequencer clocked 6 flops at 80 MHz and 48 at 20 MHz, about
        33 pJ a quiet word, so the IP missed the 30 pJ main figure.
      - high
-     - The sequencer was reworked for quiet mode (falling-edge prescaler,
-       Johnson phase counter, gated mode and capture groups) and goes
-       through the stock flow, whose power analysis of one quiet walk gives
-       flow.energy_quiet_pj.
-     - Flow bench (flow/run.sh): no route violation, setup and hold slack
-       0.394 and 0.377 ns at the slow Liberty and 4.537 and 0.119 ns at the
-       fast one with a 5% derate, flow.energy_quiet_pj 14.32 pJ, leakage
-       3486 nW at the fast Liberty. The goal quiet_energy_all_pins_pj reads
-       about 34 pJ against 30 pJ and stands open; a second rework reached
-       12.9 pJ and was not landed (doc/failures/sequencer-quiet-energy.rst).
+     - The sequencer was reworked three times for quiet mode (falling-edge
+       prescaler with one stage on CLK, a three-bit ring phase counter on
+       the step clock with a half toggle, word count and capture clocked by
+       ripple clocks, mode and capture groups behind the kit's clock gate)
+       and goes through the stock flow, whose power analysis of one quiet
+       walk gives flow.energy_quiet_pj.
+     - Flow bench (flow/run.sh, ``signoff sim signoff/wolra.toml flow``): no
+       route violation, setup and hold slack 1.737 and 0.809 ns at the slow
+       Liberty and 8.622 and 0.212 ns at the fast one with a 5% derate,
+       flow.energy_quiet_pj 11.99 pJ, leakage 2868 nW at the fast Liberty.
+       The three reworks gave 14.32, 12.32 and 11.99 pJ; the goal
+       quiet_energy_all_pins_pj reads 32.0 pJ against 30 pJ and stands open
+       with that figure (note "Sequencer energy over its quiet-word budget",
+       sections 3 and 4).
    * - T9
      - The held differential of a blown column rests on the ratio of BL and
        BLR capacitance, which the layout replaces.

@@ -58,18 +58,18 @@ them). The worst intact fuse of every read bench is 300 ohm or more.
 | quiet_corner | read.quiet_corner_mhz | 10 MHz | 5.75 MHz | ff_hot | met |
 | quiet_corner_stretch | read.quiet_corner_mhz | 5 MHz | 5.75 MHz | ff_hot | missed (stretch) |
 | quiet_energy | read.energy_quiet_pj, analog pins | 30 pJ | 20.0 pJ | tt | met |
-| sequencer_energy | flow.energy_quiet_pj | reported | 14.3 pJ | tt Liberty | measured |
-| quiet_energy_all_pins_pj | goal, analog pins and sequencer | 30 pJ | 34.3 pJ | tt | missed |
+| sequencer_energy | flow.energy_quiet_pj | reported | 12.0 pJ | tt Liberty | measured |
+| quiet_energy_all_pins_pj | goal, analog pins and sequencer | 30 pJ | 32.0 pJ | tt | missed |
 | leakage | leakage.analog_na | 200 nA | 7.4 nA | ff_hot | met |
-| sequencer_leakage | flow.leakage_nw | reported | 3487 nW | fast Liberty | measured |
+| sequencer_leakage | flow.leakage_nw | reported | 2868 nW | fast Liberty | measured |
 | bitline_differential | column_mc.differential_mv, 40 samples | 0 mV | 136.5 mV | ss_cold | met |
 | latch_offset_sigma | latch_mc.offset_mv, 40 samples | reported | 4.63 mV | ss_cold | measured |
 | differential_over_offset_sigma | goal | 5 | 29.5 | ss_cold | met |
 | bias_startup | bias_startup.settle_us | 2 us | 0.72 us | fs_cold | met |
 | intact_fuse | fuse.intact_ohm, link with heads | 300 ohm | 225 ohm | ss_cold | met |
 | flow_route | flow.route_violations | 0 | 0 | flow | met |
-| flow_setup_slow, flow_hold_slow | flow slack, 5% derate | 0 ns | 0.394, 0.377 ns | slow Liberty | met |
-| flow_setup_fast, flow_hold_fast | flow slack, 5% derate | 0 ns | 4.537, 0.119 ns | fast Liberty | met |
+| flow_setup_slow, flow_hold_slow | flow slack, 5% derate | 0 ns | 1.737, 0.809 ns | slow Liberty | met |
+| flow_setup_fast, flow_hold_fast | flow slack, 5% derate | 0 ns | 8.622, 0.212 ns | fast Liberty | met |
 | column_typical (project) | column_mc.errors | 0 bits | 0 | tt | met |
 | uniform_words (project) | uniform.errors, all-intact and all-blown words | 0 bits | 0 | all five corners | met |
 | strobe_order (project) | column_mc.tail_margin_ps | 50 ps | 270 ps | ff_hot | met |
@@ -100,6 +100,15 @@ quiet_hf_pct stays near 99% because its worst pin is VDDA, whose switching
 current is a fraction of a microampere; VDDD, VDDS and VSS read 4 to 15% in
 the words after the first. The block benches were also run at the crossings
 of the ranges, outside CI (doc/crossings.rst).
+
+The logs of the read and leakage benches carry d_cosim's message "XSPICE time
+is behind vtime" (9 times in the read run at tt with 5 kohm fuses, 4 times in
+the leakage run at tt): ngspice rejected an analog step after the Verilated
+sequencer had been run up to a CLK edge 0.1 to 0.5 ns ahead, and Verilator
+cannot step back. In each of the 9 windows of that read run, read from its
+raw files, VALID and D[15:0] stay still within 2 ns and the outputs due at
+that edge (ARM, WL_EN, PRE, DSTB) do switch; the windows of the other runs
+were not read.
 
 ## 2 Use
 

@@ -62,9 +62,11 @@ The first review found ten faults, listed in Table 1.
      - high
      - The sequencer is gated to CLK/4 in quiet mode by a clock gate of the
        kit's kind, and its energy is added to the analog pins' by a goal.
-     - The flow's power analysis of one quiet walk gives 11.99 pJ a quiet
-       word after the three reworks of T8. With the analog pins the goal
-       reads 32.0 pJ against 30 pJ and stands open in the pending list.
+     - The flow's power analysis of one quiet walk gives 12.15 pJ a quiet
+       word after the three reworks of T8 and the word-line flag below. The
+       word line now drops at VALID, which brings the analog pins from
+       20.0 to 18.1 pJ at tt (read bench, 5 kohm). With both, the goal reads
+       30.3 pJ against 30 pJ and stands open in the pending list.
    * - R4
      - Latch kickback on a shared BLR pulls the intact margin below 5 sigma.
      - medium-high
@@ -289,13 +291,14 @@ recorded in the README repeats them at every corner.
        and goes through the stock flow, whose power analysis of one quiet
        walk gives flow.energy_quiet_pj.
      - Flow bench (flow/run.sh, ``signoff sim signoff/wolra.toml flow``): no
-       route violation, setup and hold slack 1.737 and 0.809 ns at the slow
-       Liberty and 8.622 and 0.212 ns at the fast one with a 5% derate,
-       flow.energy_quiet_pj 11.99 pJ, leakage 2868 nW at the fast Liberty.
-       The three reworks gave 14.32, 12.32 and 11.99 pJ; the goal
-       quiet_energy_all_pins_pj reads 32.0 pJ against 30 pJ and stands open
-       with that figure (note "Sequencer energy over its quiet-word budget",
-       sections 3 and 4).
+       route violation, setup and hold slack 1.302 and 0.799 ns at the slow
+       Liberty and 8.465 and 0.207 ns at the fast one with a 5% derate,
+       flow.energy_quiet_pj 12.15 pJ, leakage 2862 nW at the fast Liberty.
+       The three reworks gave 14.32, 12.32 and 11.99 pJ, and the word-line
+       flag added with the drop of the word line at VALID brings it to
+       12.15 pJ; the goal quiet_energy_all_pins_pj reads 30.3 pJ against
+       30 pJ and stands open with that figure (note "Sequencer energy over
+       its quiet-word budget", sections 3 to 5).
    * - T9
      - The held differential of a blown column rests on the ratio of BL and
        BLR capacitance, which the layout replaces.

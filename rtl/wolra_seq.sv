@@ -36,6 +36,7 @@ module wolra_seq #(
     //   S2      0     011     2            2
     //   S3      0     111     3            3, 4         held two cycles in fast mode
     //   S4      0     110     4            5            capture, strobe, word line off
+    //                                                   (earlier, at VALID)
     //   S5      1     000     5            6            precharge on
     //   S6-S8   1             6 to 8       -            skipped in fast mode
     //   S9      1     110     9            7            rest state between walks
@@ -336,7 +337,19 @@ module wolra_seq #(
     assign PRE = allow && half;
     assign ARM = allow && !half && count[0];
 
-    wolra_wordline word_line (.WORD(word), .ARM, .WL_EN);
+    // The word line drops as soon as VALID says that the latches have fired
+    // and hold their data, which ends the discharge of every bitline there
+    // and so cuts the recharge that the next precharge draws. Without VALID
+    // it stays up until ARM falls, as before. fired is set only while ARM is
+    // high and cleared while it is low, and VALID falls only after ARM, so
+    // wl_arm rises with ARM and falls once, without a glitch.
+    logic fired, wl_arm;
+
+    wolra_flag fired_flag (.SET(VALID && ARM), .CLEAR(!ARM), .Q(fired));
+
+    assign wl_arm = ARM && !fired;
+
+    wolra_wordline word_line (.WORD(word), .ARM(wl_arm), .WL_EN);
 
     wolra_strobegate strobe_gate (.WINDOW(captured && in_s4), .BYPASS(fast_clock), .SLOW(clk_div4),
                                   .FAST_N(clk_div2_n), .PULSE(DSTB));

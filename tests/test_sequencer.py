@@ -18,4 +18,4 @@ def test_start_strobe_and_wake(tmp_path):
     found = re.search(r"(\d+) passed, (\d+) failed", output)
     assert found, output
     assert found[2] == "0", output
-    assert found[1] == "40", output
+    assert found[1] == "57", output

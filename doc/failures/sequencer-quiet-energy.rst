@@ -82,6 +82,10 @@ CLK does not give, or dividers drawn outside the kit's cells.
 5 Status
 --------
 
-Open after three recorded attempts. The goal quiet_energy_all_pins_pj
-(30 pJ) reads 32.0 pJ (20.0 pJ on the analog pins plus 12.0 pJ for the
-sequencer) and stands in the pending list with that figure.
+Open after three recorded attempts. With the third rework the goal
+quiet_energy_all_pins_pj (30 pJ) read 32.0 pJ (20.0 pJ on the analog pins
+plus 11.99 pJ for the sequencer). The word line is now dropped at VALID
+(note "Word line held up after the latches fired"), which adds one set-reset
+flag to the sequencer: the same flow then gives 12.15 pJ, and the read bench
+at tt 18.13 pJ on the analog pins, so the goal reads 30.3 pJ and stands in
+the pending list with that figure.

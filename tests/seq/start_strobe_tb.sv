@@ -8,7 +8,7 @@ module start_strobe_tb;
 
     logic        clk = 1'b0, rst_n = 1'b0, en_in = 1'b0, quiet_in = 1'b0, start = 1'b0;
     logic [15:0] d = 16'h5a5a;
-    logic        valid = 1'b1;
+    logic        valid = 1'b0, fire = 1'b1;
     logic        en, quiet, pre, arm, dstb, busy;
     logic [7:0]  wl_en;
     logic [15:0] dout;
@@ -18,6 +18,8 @@ module start_strobe_tb;
     int          select_changes = 0, select_hazards = 0;
     int          captures, strobes, order_errors = 0, overlaps = 0;
     realtime     last_step = 0, shortest_step = 1e9, drop_time = 0;
+    int          wl_pulses, wl_held = 0, wl_cut_early = 0;
+    logic        wl_before_arm_fall = 1'b0;
 
     wolra_seq #(.SETTLE_STEPS(4)) dut (
         .CLK(clk), .RST_N(rst_n), .EN_IN(en_in), .QUIET_IN(quiet_in), .START(start),
@@ -45,6 +47,33 @@ module start_strobe_tb;
         if (busy && (waddr !== 3'(strobes) || dout !== d)) order_errors++;
         strobes++;
     end
+
+    // Array model: the latches fire 4 ns after ARM rises, in both modes,
+    // unless fire is low, and VALID falls 2 ns after ARM, as in the read
+    // bench
+    always @(posedge arm)
+        if (fire) begin
+            #4;
+            if (arm) valid = 1'b1;
+        end
+
+    always @(negedge arm) #2 valid = 1'b0;
+
+    // The word line rises once a word and drops at VALID; without VALID it
+    // stays up until ARM falls
+    always @(posedge (|wl_en)) wl_pulses++;
+
+    always @(posedge valid)
+        if (arm) begin
+            #0.01;
+            if (wl_en != 8'h00) wl_held++;
+        end
+
+    always @(posedge clk)
+        if (arm) wl_before_arm_fall = |wl_en;
+
+    always @(negedge arm)
+        if (rst_n && !fire && !wl_before_arm_fall) wl_cut_early++;
 
     // Precharge and word line never overlap
     always @(wl_en or pre)
@@ -111,8 +140,11 @@ module start_strobe_tb;
         quiet_in = mode;
         repeat (phase) @(negedge clk);
         strobe_cycles = 0;
+        wl_pulses = 0;
         pulse_start();
         wait_walk();
+        check(wl_pulses == 8, $sformatf("quiet=%0b phase=%0d: %0d word line pulses, 8 expected",
+                                        mode, phase, wl_pulses));
         check(strobe_cycles == 8, $sformatf("quiet=%0b phase=%0d: DSTB high for %0d CLK cycles, 8 expected",
                                             mode, phase, strobe_cycles));
         check(captures == 8, $sformatf("quiet=%0b phase=%0d: %0d capture edges, 8 expected",
@@ -152,6 +184,19 @@ module start_strobe_tb;
         for (int phase = 0; phase < 4; phase++) walk(1'b0, phase);
         walk(1'b1, 1);
         for (int phase = 0; phase < 4; phase++) walk(1'b0, phase);
+
+        // A quiet walk whose latches never fire keeps each word line up
+        // until ARM falls, and gives no strobe
+        fire = 1'b0;
+        quiet_in = 1'b1;
+        strobe_cycles = 0;
+        wl_pulses = 0;
+        pulse_start();
+        wait_walk();
+        fire = 1'b1;
+        check(wl_pulses == 8 && wl_cut_early == 0 && strobe_cycles == 0,
+              $sformatf("walk without VALID: %0d word line pulses, %0d cut before ARM fell, %0d DSTB cycles",
+                        wl_pulses, wl_cut_early, strobe_cycles));
 
         // START during a walk is ignored
         walks = 0;
@@ -206,6 +251,7 @@ module start_strobe_tb;
 
         check(order_errors == 0, $sformatf("%0d strobes with the wrong address or data", order_errors));
         check(overlaps == 0, $sformatf("precharge and word line high together %0d times", overlaps));
+        check(wl_held == 0, $sformatf("word line still up after VALID %0d times", wl_held));
         check(select_changes >= 2 && select_hazards == 0,
               $sformatf("clock select moved %0d times, %0d of them with a mux input high",
                         select_changes, select_hazards));

@@ -12,7 +12,8 @@ bitline, and then fires the 16 latches from a replica of their hold inverter,
 so each latch compares two held nodes and the strobe tracks the discharge in
 both modes. The latches and the strobe run from VDDS through wolra_decap, an
 on-die MIM filter, so their spikes close on the die. A SystemVerilog
-sequencer walks the eight words and shifts them out.
+sequencer walks the eight words and shifts them out; it drops the word line
+as soon as VALID says that the latches have fired.
 
 The QUIET pin selects the mode. Fast mode (boot) reads a word in 100 ns. Quiet
 mode reads a word in 500 ns with word-line and precharge drivers starved by a
@@ -57,19 +58,19 @@ them). The worst intact fuse of every read bench is 300 ohm or more.
 | fast_latency | read.latency_fast_ns | 60 ns | 7.34 ns | ss_cold | met |
 | quiet_corner | read.quiet_corner_mhz | 10 MHz | 5.75 MHz | ff_hot | met |
 | quiet_corner_stretch | read.quiet_corner_mhz | 5 MHz | 5.75 MHz | ff_hot | missed (stretch) |
-| quiet_energy | read.energy_quiet_pj, analog pins | 30 pJ | 20.0 pJ | tt | met |
-| sequencer_energy | flow.energy_quiet_pj | reported | 12.0 pJ | tt Liberty | measured |
-| quiet_energy_all_pins_pj | goal, analog pins and sequencer | 30 pJ | 32.0 pJ | tt | missed |
+| quiet_energy | read.energy_quiet_pj, analog pins | 30 pJ | 18.1 pJ | tt | met |
+| sequencer_energy | flow.energy_quiet_pj | reported | 12.2 pJ | tt Liberty | measured |
+| quiet_energy_all_pins_pj | goal, analog pins and sequencer | 30 pJ | 30.3 pJ | tt | missed |
 | leakage | leakage.analog_na | 200 nA | 7.4 nA | ff_hot | met |
-| sequencer_leakage | flow.leakage_nw | reported | 2868 nW | fast Liberty | measured |
+| sequencer_leakage | flow.leakage_nw | reported | 2862 nW | fast Liberty | measured |
 | bitline_differential | column_mc.differential_mv, 40 samples | 0 mV | 136.5 mV | ss_cold | met |
 | latch_offset_sigma | latch_mc.offset_mv, 40 samples | reported | 4.63 mV | ss_cold | measured |
 | differential_over_offset_sigma | goal | 5 | 29.5 | ss_cold | met |
 | bias_startup | bias_startup.settle_us | 2 us | 0.72 us | fs_cold | met |
 | intact_fuse | fuse.intact_ohm, link with heads | 300 ohm | 225 ohm | ss_cold | met |
 | flow_route | flow.route_violations | 0 | 0 | flow | met |
-| flow_setup_slow, flow_hold_slow | flow slack, 5% derate | 0 ns | 1.737, 0.809 ns | slow Liberty | met |
-| flow_setup_fast, flow_hold_fast | flow slack, 5% derate | 0 ns | 8.622, 0.212 ns | fast Liberty | met |
+| flow_setup_slow, flow_hold_slow | flow slack, 5% derate | 0 ns | 1.302, 0.799 ns | slow Liberty | met |
+| flow_setup_fast, flow_hold_fast | flow slack, 5% derate | 0 ns | 8.465, 0.207 ns | fast Liberty | met |
 | column_typical (project) | column_mc.errors | 0 bits | 0 | tt | met |
 | uniform_words (project) | uniform.errors, all-intact and all-blown words | 0 bits | 0 | all five corners | met |
 | strobe_order (project) | column_mc.tail_margin_ps | 50 ps | 270 ps | ff_hot | met |

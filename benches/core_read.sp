@@ -140,11 +140,14 @@ rwl_off wl_off_drv wl_off 1k
 .control
 set num_threads=1
 set filetype=binary
-save wl_en0 arm q valid xcore.stb xcore.xsa.hp xcore.xsa.hn
+* reset re-reads the deck and drops the save list, so it is given again.
+set keep = ( wl_en0 arm q valid xcore.stb xcore.xsa.hp xcore.xsa.hn )
+save $keep
 tran 2n 2.5u
 write core_intact.raw
 alterparam blown = 1
 reset
+save $keep
 tran 2n 2.5u
 write core_blown.raw
 .endc

@@ -64,13 +64,16 @@ cqb       qb         0          10f
 
 .control
 set num_threads=1
-save q vsupply i(vsup)
+* reset re-reads the deck and drops the save list, so it is given after
+* each reset.
+set keep = ( q vsupply i(vsup) )
 
 set lo = -0.1
 set hi = 0.1
 
 alterparam vdiff = $lo
 reset
+save $keep
 tran 5p 20n
 let half = v(vsupply)[0]/2
 meas tran qlow find v(q) at=15.5n
@@ -80,6 +83,7 @@ destroy all
 
 alterparam vdiff = $hi
 reset
+save $keep
 tran 5p 20n
 let half = v(vsupply)[0]/2
 meas tran qhigh find v(q) at=15.5n
@@ -97,6 +101,7 @@ if $qlowbit = 0
       set mid = "$&mid"
       alterparam vdiff = $mid
       reset
+      save $keep
       tran 5p 20n
       let half = v(vsupply)[0]/2
       meas tran qmid find v(q) at=15.5n

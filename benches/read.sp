@@ -29,7 +29,9 @@ vstart start_src 0 pwl(0 0 2.5u 0 2.5002u {vdd} 2.5125u {vdd} 2.5127u 0
 .control
 set num_threads=1
 set filetype=binary
-save i(vvddd) i(vvdds) i(vvdda) i(vvss) vddd vdds vdda vss pre quiet arm
+* reset re-reads the deck and drops the save list, so it is given again
+* for the second pattern, which otherwise saves every node.
+set keep = ( i(vvddd) i(vvdds) i(vvdda) i(vvss) vddd vdds vdda vss pre quiet arm
 + wl_en0 wl_en1 wl_en2 wl_en3 wl_en4 wl_en5 wl_en6 wl_en7 dout0 dout1 dout2
 + dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13
 + dout14 dout15 dstb waddr0 waddr1 waddr2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10
@@ -37,11 +39,13 @@ save i(vvddd) i(vvdds) i(vvdda) i(vvss) vddd vdds vdda vss pre quiet arm
 + xtop.xarray.bl3 xtop.xarray.bl4 xtop.xarray.bl5 xtop.xarray.bl6
 + xtop.xarray.bl7 xtop.xarray.bl8 xtop.xarray.bl9 xtop.xarray.bl10
 + xtop.xarray.bl11 xtop.xarray.bl12 xtop.xarray.bl13 xtop.xarray.bl14
-+ xtop.xarray.bl15 xtop.xarray.blr xtop.vddsf
++ xtop.xarray.bl15 xtop.xarray.blr xtop.vddsf )
+save $keep
 tran 2n 7.6u
 write read_pattern0.raw
 alterparam pattern = 1
 reset
+save $keep
 tran 2n 7.6u
 write read_pattern1.raw
 .endc

@@ -258,7 +258,14 @@ recorded in the README repeats them at every corner.
      - CPU figures of the benches and of one CI run are in the README.
        One read run took 8 to 13 minutes on the shared machine, still over
        the 7-minute budget, and the column bench about 80 to 150 s a sample
-       with the finer step. One CI run on a clean clone took 3149 s, over
+       with the finer step. The read bench's second pattern then turned out
+       to save every node of the circuit (3796 vectors, a 779 MB raw file),
+       because ngspice's reset drops the save list; the read, core_read and
+       latch_mc decks now give the list again after each reset. That cut
+       one read run at tt with 5 kohm fuses from 8 min 16 s to 7 min 9 s of
+       CPU time (``signoff sim signoff/wolra.toml read --corner tt --at
+       rblown=5e3``), still 9 s over the budget; core_read and latch_mc
+       kept their CPU time and their figures. One CI run on a clean clone took 3149 s, over
        the 30-minute aim, which stands in the pending list.
    * - T6
      - A word whose VALID never comes is not reported, so the SoC keeps stale

@@ -36,3 +36,14 @@ latches decide while their held nodes still move. Either change alone passes
 the column bench at tt, so the quiet strobe order is marginal. The device was
 put back to W=0.42, and the precharge level and the strobe order stand open
 in the pending list for the second step.
+
+4 Present state
+---------------
+
+The device is now W=0.6 L=4 again, with the strobe order mended (review
+finding T4), and the lowest level was 96.6% at ss_cold with 10 Mohm fuses.
+Since the sequencer drops the word line at VALID (note "Word line held up
+after the latches fired"), the whole sign-off run of revision 1637212 gives
+98.5% at ss_cold with 10 Mohm fuses as the lowest of its ten read runs, and
+the budget of 97% is met. In that read run the reference bitline starts its
+recharge at 0.20 to 0.22 V, not at ground as it did at tt before the change.

@@ -40,8 +40,9 @@ constraints assume. DSTB lasts one CLK cycle a word in both modes.
 
 Every figure below comes from the schematic (xschem leaves with junction
 areas and estimated wire loads, no extracted layout), from the whole sign-off
-run `signoff run signoff/wolra.toml` made by .ci/run on a clean clone of this
-revision, except the sequencer's figures, which come from the gate-level flow
+run `signoff run signoff/wolra.toml` made by .ci/run on a clean clone of
+revision 1637212 (the same sources and benches as this one, before these
+figures were written in), except the sequencer's figures, which come from the gate-level flow
 (routed netlist, kit Liberty). None comes from the model or an extracted
 layout. Corners are those of the specification: tt (1.8 V, 27 C), ss_cold
 (1.62 V, 0 C, high passives), ff_hot (1.98 V, 70 C, low passives), sf_hot
@@ -55,9 +56,9 @@ them). The worst intact fuse of every read bench is 300 ohm or more.
 |---|---|---|---|---|---|
 | read_typical | read.errors | 0 bits | 0 | tt | met |
 | read_corners | read.errors | 0 bits | 0 | all five corners | met |
-| fast_latency | read.latency_fast_ns | 60 ns | 7.34 ns | ss_cold | met |
-| quiet_corner | read.quiet_corner_mhz | 10 MHz | 5.75 MHz | ff_hot | met |
-| quiet_corner_stretch | read.quiet_corner_mhz | 5 MHz | 5.75 MHz | ff_hot | missed (stretch) |
+| fast_latency | read.latency_fast_ns | 60 ns | 7.33 ns | ss_cold | met |
+| quiet_corner | read.quiet_corner_mhz | 10 MHz | 5.63 MHz | ff_hot | met |
+| quiet_corner_stretch | read.quiet_corner_mhz | 5 MHz | 5.63 MHz | ff_hot | missed (stretch) |
 | quiet_energy | read.energy_quiet_pj, analog pins | 30 pJ | 18.1 pJ | tt | met |
 | sequencer_energy | flow.energy_quiet_pj | reported | 12.2 pJ | tt Liberty | measured |
 | quiet_energy_all_pins_pj | goal, analog pins and sequencer | 30 pJ | 30.3 pJ | tt | missed |
@@ -75,8 +76,8 @@ them). The worst intact fuse of every read bench is 300 ohm or more.
 | uniform_words (project) | uniform.errors, all-intact and all-blown words | 0 bits | 0 | all five corners | met |
 | strobe_order (project) | column_mc.tail_margin_ps | 50 ps | 270 ps | ff_hot | met |
 | bias_powerdown (project) | bias_startup.ileak_na | 10 nA | 0.065 nA | sf_hot | met |
-| quiet_pins (project) | read.quiet_pins_mhz, VDDS and VSS pins | 10 MHz | 9.13 MHz | ff_hot, 10 Mohm | met |
-| quiet_bounce (project) | read.quiet_bounce_mv, die-side nodes | 10 mV | 4.39 mV | ff_hot | met |
+| quiet_pins (project) | read.quiet_pins_mhz, VDDS and VSS pins | 10 MHz | 5.63 MHz | ff_hot, 5 kohm | met |
+| quiet_bounce (project) | read.quiet_bounce_mv, die-side nodes | 10 mV | 4.31 mV | ff_hot, 10 Mohm | met |
 | core_read (wolra_core.toml) | core_read.errors | 0 bits | 0 on the schematic | all five corners | not measured (no layout) |
 
 The model, the sequencer bench and its reset test are not built yet, and the
@@ -90,26 +91,28 @@ The benches also print figures that no row judges, listed below.
 | Figure | tt | Range over the corners |
 |---|---|---|
 | WL_EN to DSTB, fast mode | 50.0 ns | 50.0 ns |
-| quiet_ground_mhz, VSS pin | 5.5 MHz (5 kohm) | 5.25 to 9.13 MHz |
-| quiet_hf_pct, worst pin (VDDA) and word | 99.3% | 98.6 to 99.4% |
-| bitline level when precharge turns off, quiet | 99.9% of VDD | 96.6% (ss_cold) to 100% |
-| quiet energy with 10 Mohm blown fuses | 15.3 pJ | 11.9 to 19.7 pJ |
+| quiet_ground_mhz, VSS pin | 5.5 MHz (5 kohm) | 5.0 to 5.63 MHz |
+| quiet_hf_pct, worst pin (VDDA) and word | 99.6% | 98.7 to 99.6% |
+| bitline level when precharge turns off, quiet | 99.96% of VDD | 98.5% (ss_cold, 10 Mohm) to 100% |
+| quiet energy with 10 Mohm blown fuses | 13.9 pJ | 10.9 to 17.9 pJ |
 | bias unit current | 0.75 uA | 0.58 to 0.99 uA |
 | bias static current | 1.99 uA | 1.55 to 2.60 uA |
 
 quiet_hf_pct stays near 99% because its worst pin is VDDA, whose switching
-current is a fraction of a microampere; VDDD, VDDS and VSS read 4 to 15% in
-the words after the first. The block benches were also run at the crossings
+current is a fraction of a microampere. In the quiet words after the first,
+VDDD reads 3.9 to 17.2%, VDDS 9.2 to 10.9% and VSS 5.1 to 18.9% over the ten
+read runs; the first quiet word after the fast walk reads up to 46% on VDDD
+and 60% on VSS (10 Mohm fuses), read from the runs' raw files. The block benches were also run at the crossings
 of the ranges, outside CI (doc/crossings.rst).
 
 The logs of the read and leakage benches carry d_cosim's message "XSPICE time
-is behind vtime" (9 times in the read run at tt with 5 kohm fuses, 4 times in
-the leakage run at tt): ngspice rejected an analog step after the Verilated
-sequencer had been run up to a CLK edge 0.1 to 0.5 ns ahead, and Verilator
-cannot step back. In each of the 9 windows of that read run, read from its
-raw files, VALID and D[15:0] stay still within 2 ns and the outputs due at
-that edge (ARM, WL_EN, PRE, DSTB) do switch; the windows of the other runs
-were not read.
+is behind vtime" (6 to 15 times in each of the ten read runs, 100 in all,
+and once in the leakage run): ngspice rejected an analog step after the
+Verilated sequencer had been run up to a CLK edge up to 0.7 ns ahead, and
+Verilator cannot step back. In each of the 100 windows of the read runs,
+read from their raw files, VALID and D[15:0] stay still within 2 ns and an
+output due at that edge (ARM, WL_EN, PRE or DSTB) does switch; the window of
+the leakage run was not read.
 
 ## 2 Use
 
@@ -129,13 +132,13 @@ signoff/pending.
 | `signoff sim signoff/wolra.toml BENCH --corner tt` | runs one bench at one corner |
 | `bash .ci/run` | the whole of CI: build, tests, sign-off, open items |
 
-One whole CI run (`bash .ci/run` on a clean clone of this revision, 8 cores,
-sharing them with other simulations of the project) took 3149 s of wall time
-and 313 minutes 55 s of CPU time (311 min 14 s user and 2 min 40 s system, as
-.ci/run prints). That misses the 30-minute aim and stands in signoff/pending.
-The 40 column-bench samples, which now take about 2 minutes each with the
-finer step that resolves the strobe, and the ten read runs of 8 to 13 minutes
-set it.
+One whole CI run (`bash .ci/run` on a clean clone of revision 1637212, 8
+cores, with nothing else of the project running) took 1461 s of wall time and
+175 minutes of CPU time (173 min 44 s user and 1 min 16 s system, as .ci/run
+prints), within the 30-minute aim. The run before, on a shared machine and
+with the read bench's second pattern saving every node, took 3149 s. One read
+run at tt with 5 kohm fuses takes 7 min 9 s of CPU time, 9 s over the
+7-minute budget of one read run, which stands in signoff/pending.
 
 ## 3 Layout of the project
 

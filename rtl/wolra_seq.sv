@@ -338,9 +338,10 @@ module wolra_seq #(
     assign ARM = allow && !half && count[0];
 
     // The word line drops as soon as VALID says that the latches have fired
-    // and hold their data, which ends the discharge of every bitline there
-    // and so cuts the recharge that the next precharge draws. Without VALID
-    // it stays up until ARM falls, as before. fired is set only while ARM is
+    // and hold their data, so its driver stops pulling it up to the full
+    // supply for the rest of the word; the bitlines, which collapse around
+    // the decision, still recharge nearly in full. Without VALID it stays up
+    // until ARM falls, as before. fired is set only while ARM is
     // high and cleared while it is low, and VALID falls only after ARM, so
     // wl_arm rises with ARM and falls once, without a glitch.
     logic fired, wl_arm;

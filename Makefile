@@ -8,9 +8,9 @@ XSCHEM_HOME := $(CURDIR)/build/home
 LEAVES     := wolra_bias wolra_wldrv wolra_predrv wolra_col wolra_refcol wolra_sa wolra_strobe wolra_decap
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist cosim check read flow clean
+.PHONY: all netlist cosim layout check read flow clean
 
-all: netlist cosim
+all: netlist cosim layout
 
 # -----------------------------------------------------------------------------
 # Leaf netlists
@@ -25,6 +25,23 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	cd xschem && HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $*.sch
 	@test -s $@
+
+# -----------------------------------------------------------------------------
+# Drawn leaves
+# -----------------------------------------------------------------------------
+# Each script runs in build/layout and writes its GDS there; Magic's own .mag
+# files of the generated devices stay in that folder too.
+
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN    := wolra_col wolra_refcol wolra_sa wolra_strobe wolra_wldrv
+LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl $(wildcard layout/*_lib.tcl)
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
+	@mv build/layout/$*/$*.gds $@ 2>/dev/null || { tail -20 build/layout/$*/magic.log; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Sequencer for d_cosim

@@ -2,6 +2,7 @@
 * array_rig.sp  Read path, supplies and fuses for the benches
 * =============================================================================
 
+.include ../spice/wolra_fusecol.spice
 .include ../spice/wolra_array.spice
 .include ../spice/wolra_top.spice
 

@@ -2,6 +2,7 @@
 * core_read.sp  Drawn core reads an intact and a blown cell
 * =============================================================================
 
+.include ../spice/wolra_fusecol.spice
 .include ../spice/wolra_core.spice
 .include ../build/xschem/wolra_bias.spice
 .include ../build/xschem/wolra_predrv.spice

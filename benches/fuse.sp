@@ -2,6 +2,8 @@
 * fuse.sp  Intact fuse, link with heads, and reference resistor
 * =============================================================================
 
+.include ../spice/wolra_fusecol.spice
+
 .param itest = 100u
 
 * Supplies through the package model
@@ -17,7 +19,7 @@ rwl wl wl_in 1k
 
 * Column under test: 100 uA into the bitline, link and heads to VSS through a
 * meter. The intact fuse runs from the select source to FL0.
-xcol vddd 0 pre_in pre_in wl_in 0 0 0 0 0 0 0 bl fl0 0 0 0 0 0 0 0 wolra_col
+xcol vddd 0 pre_in pre_in wl_in 0 0 0 0 0 0 0 bl fl0 0 0 0 0 0 0 0 wolra_fusecol
 ibl 0 bl {itest}
 vfl fl0 0 0
 
@@ -28,9 +30,9 @@ iblr 0 blr {itest}
 
 .control
 set num_threads=1
-save bl fl0 xcol.src0 xref.src00 vfl#branch
+save bl fl0 xcol.xcol.src0 xref.src00 vfl#branch
 tran 1n 200n
-meas tran vlink avg v(xcol.src0) from=150n to=200n
+meas tran vlink avg v(xcol.xcol.src0) from=150n to=200n
 meas tran ilink avg i(vfl) from=150n to=200n
 meas tran vref avg v(xref.src00) from=150n to=200n
 let intact_ohm = vlink / ilink

@@ -42,37 +42,37 @@ xwldrv7 VDDD VSS EN WL_EN7 QUIET VBN VBP WL7 wolra_wldrv
 * ----------------------------------------------------------------------------
 
 xcol0 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL0 FL0_0 FL0_1
-+ FL0_2 FL0_3 FL0_4 FL0_5 FL0_6 FL0_7 wolra_col
++ FL0_2 FL0_3 FL0_4 FL0_5 FL0_6 FL0_7 wolra_fusecol
 xcol1 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL1 FL1_0 FL1_1
-+ FL1_2 FL1_3 FL1_4 FL1_5 FL1_6 FL1_7 wolra_col
++ FL1_2 FL1_3 FL1_4 FL1_5 FL1_6 FL1_7 wolra_fusecol
 xcol2 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL2 FL2_0 FL2_1
-+ FL2_2 FL2_3 FL2_4 FL2_5 FL2_6 FL2_7 wolra_col
++ FL2_2 FL2_3 FL2_4 FL2_5 FL2_6 FL2_7 wolra_fusecol
 xcol3 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL3 FL3_0 FL3_1
-+ FL3_2 FL3_3 FL3_4 FL3_5 FL3_6 FL3_7 wolra_col
++ FL3_2 FL3_3 FL3_4 FL3_5 FL3_6 FL3_7 wolra_fusecol
 xcol4 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL4 FL4_0 FL4_1
-+ FL4_2 FL4_3 FL4_4 FL4_5 FL4_6 FL4_7 wolra_col
++ FL4_2 FL4_3 FL4_4 FL4_5 FL4_6 FL4_7 wolra_fusecol
 xcol5 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL5 FL5_0 FL5_1
-+ FL5_2 FL5_3 FL5_4 FL5_5 FL5_6 FL5_7 wolra_col
++ FL5_2 FL5_3 FL5_4 FL5_5 FL5_6 FL5_7 wolra_fusecol
 xcol6 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL6 FL6_0 FL6_1
-+ FL6_2 FL6_3 FL6_4 FL6_5 FL6_6 FL6_7 wolra_col
++ FL6_2 FL6_3 FL6_4 FL6_5 FL6_6 FL6_7 wolra_fusecol
 xcol7 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL7 FL7_0 FL7_1
-+ FL7_2 FL7_3 FL7_4 FL7_5 FL7_6 FL7_7 wolra_col
++ FL7_2 FL7_3 FL7_4 FL7_5 FL7_6 FL7_7 wolra_fusecol
 xcol8 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL8 FL8_0 FL8_1
-+ FL8_2 FL8_3 FL8_4 FL8_5 FL8_6 FL8_7 wolra_col
++ FL8_2 FL8_3 FL8_4 FL8_5 FL8_6 FL8_7 wolra_fusecol
 xcol9 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL9 FL9_0 FL9_1
-+ FL9_2 FL9_3 FL9_4 FL9_5 FL9_6 FL9_7 wolra_col
++ FL9_2 FL9_3 FL9_4 FL9_5 FL9_6 FL9_7 wolra_fusecol
 xcol10 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL10 FL10_0
-+ FL10_1 FL10_2 FL10_3 FL10_4 FL10_5 FL10_6 FL10_7 wolra_col
++ FL10_1 FL10_2 FL10_3 FL10_4 FL10_5 FL10_6 FL10_7 wolra_fusecol
 xcol11 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL11 FL11_0
-+ FL11_1 FL11_2 FL11_3 FL11_4 FL11_5 FL11_6 FL11_7 wolra_col
++ FL11_1 FL11_2 FL11_3 FL11_4 FL11_5 FL11_6 FL11_7 wolra_fusecol
 xcol12 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL12 FL12_0
-+ FL12_1 FL12_2 FL12_3 FL12_4 FL12_5 FL12_6 FL12_7 wolra_col
++ FL12_1 FL12_2 FL12_3 FL12_4 FL12_5 FL12_6 FL12_7 wolra_fusecol
 xcol13 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL13 FL13_0
-+ FL13_1 FL13_2 FL13_3 FL13_4 FL13_5 FL13_6 FL13_7 wolra_col
++ FL13_1 FL13_2 FL13_3 FL13_4 FL13_5 FL13_6 FL13_7 wolra_fusecol
 xcol14 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL14 FL14_0
-+ FL14_1 FL14_2 FL14_3 FL14_4 FL14_5 FL14_6 FL14_7 wolra_col
++ FL14_1 FL14_2 FL14_3 FL14_4 FL14_5 FL14_6 FL14_7 wolra_fusecol
 xcol15 VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BL15 FL15_0
-+ FL15_1 FL15_2 FL15_3 FL15_4 FL15_5 FL15_6 FL15_7 wolra_col
++ FL15_1 FL15_2 FL15_3 FL15_4 FL15_5 FL15_6 FL15_7 wolra_fusecol
 xrefcol VDDD VSS PRE_BF PRE_BQ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 BLR SL0 SL1 SL2
 + SL3 SL4 SL5 SL6 SL7 wolra_refcol
 
@@ -127,36 +127,52 @@ rsl7west SL7 VSS sky130_fd_pr__res_generic_m1 w=0.6 l=50
 rsl7east SL7 VSS sky130_fd_pr__res_generic_m1 w=0.6 l=50
 
 * ----------------------------------------------------------------------------
-* Estimated wire loads
+* Estimated wiring between the cells
 * ----------------------------------------------------------------------------
 
-cwl0    WL0    VSS 50f
-cwl1    WL1    VSS 50f
-cwl2    WL2    VSS 50f
-cwl3    WL3    VSS 50f
-cwl4    WL4    VSS 50f
-cwl5    WL5    VSS 50f
-cwl6    WL6    VSS 50f
-cwl7    WL7    VSS 50f
-cprebf   PRE_BF  VSS 60f
-cprebq   PRE_BQ  VSS 60f
-cbl0     BL0     VSS 110f
-cbl1     BL1     VSS 110f
-cbl2     BL2     VSS 110f
-cbl3     BL3     VSS 110f
-cbl4     BL4     VSS 110f
-cbl5     BL5     VSS 110f
-cbl6     BL6     VSS 110f
-cbl7     BL7     VSS 110f
-cbl8     BL8     VSS 110f
-cbl9     BL9     VSS 110f
-cbl10    BL10    VSS 110f
-cbl11    BL11    VSS 110f
-cbl12    BL12    VSS 110f
-cbl13    BL13    VSS 110f
-cbl14    BL14    VSS 110f
-cbl15    BL15    VSS 110f
-cblr     BLR     VSS 300f
+* The word lines, precharge gate lines and bitline tracks inside the columns,
+* and the HOLD and CLK lines inside the latch row, come with the extracted
+* leaves. What remains is the wiring between cells, for a floorplan with the
+* drivers at the left of the 5 um column pitch and the latches in two
+* staggered rows below the columns.
+
+* Driver to first column, about 10 um of met1
+cwl0    WL0    VSS 1f
+cwl1    WL1    VSS 1f
+cwl2    WL2    VSS 1f
+cwl3    WL3    VSS 1f
+cwl4    WL4    VSS 1f
+cwl5    WL5    VSS 1f
+cwl6    WL6    VSS 1f
+cwl7    WL7    VSS 1f
+
+* Precharge driver to the array, about 20 um of met2
+cprebf   PRE_BF  VSS 3f
+cprebq   PRE_BQ  VSS 3f
+
+* BLR runs under both latch rows to its 16 taps and the detector, about 190 um
+* of met3 with its drops (24 fF). Each data bitline has its drop to its latch
+* and a met3 stub of a third of that length, so the route keeps the 3 to 1
+* ratio of the columns.
+cbl0     BL0     VSS 8f
+cbl1     BL1     VSS 8f
+cbl2     BL2     VSS 8f
+cbl3     BL3     VSS 8f
+cbl4     BL4     VSS 8f
+cbl5     BL5     VSS 8f
+cbl6     BL6     VSS 8f
+cbl7     BL7     VSS 8f
+cbl8     BL8     VSS 8f
+cbl9     BL9     VSS 8f
+cbl10    BL10    VSS 8f
+cbl11    BL11    VSS 8f
+cbl12    BL12    VSS 8f
+cbl13    BL13    VSS 8f
+cbl14    BL14    VSS 8f
+cbl15    BL15    VSS 8f
+cblr     BLR     VSS 24f
+
+* Row source lines (the data columns carry only their fuse ends)
 csl0     SL0     VSS 10f
 csl1     SL1     VSS 10f
 csl2     SL2     VSS 10f
@@ -165,8 +181,12 @@ csl4     SL4     VSS 10f
 csl5     SL5     VSS 10f
 csl6     SL6     VSS 10f
 csl7     SL7     VSS 10f
-chold    HOLD    VSS 50f
-cstb     STB     VSS 50f
+
+* Strobe to both latch rows, about 30 um of met2 each
+chold    HOLD    VSS 5f
+cstb     STB     VSS 5f
+
+* Data lines to the sequencer
 cd0      D0      VSS 10f
 cd1      D1      VSS 10f
 cd2      D2      VSS 10f

@@ -74,118 +74,46 @@ C {lab_pin.sym} 1380 0 0 1 {name=l30 lab=WL7}
 C {lab_pin.sym} 1420 30 0 0 {name=l31 lab=SRC7}
 C {lab_pin.sym} 1420 0 0 0 {name=l32 lab=VSS}
 T {4 um2 select: Vt mismatch over n UT} 1340 50 0 0 0.15 0.15 {}
-C {res.sym} 0 180 0 0 {name=RHT0 value=\{rcp1/8\} m=1}
-C {lab_pin.sym} 0 150 0 0 {name=l33 lab=SRC0}
-C {lab_pin.sym} 0 210 0 0 {name=l34 lab=TOP0}
-T {head: models 8 poly contacts at rcp1} 20 175 0 0 0.15 0.15 {}
-T {with the link, 183 ohm tt, 225 ohm ss_cold} 20 190 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_generic_po.sym} 0 300 0 0 {name=RF0 W=0.6 L=1.65 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 270 0 0 {name=l35 lab=TOP0}
-C {lab_pin.sym} 0 330 0 0 {name=l36 lab=BOTTOM0}
-T {fuse link: 146 ohm at tt; 1.65 um is the} 20 285 0 0 0.15 0.15 {}
-T {shortest link that Magic draws} 20 300 0 0 0.15 0.15 {}
-C {res.sym} 0 420 0 0 {name=RHB0 value=\{rcp1/8\} m=1}
-C {lab_pin.sym} 0 390 0 0 {name=l37 lab=BOTTOM0}
-C {lab_pin.sym} 0 450 0 0 {name=l38 lab=FL0}
-T {head: models 8 poly contacts at rcp1} 20 415 0 0 0.15 0.15 {}
-C {res.sym} 200 180 0 0 {name=RHT1 value=\{rcp1/8\} m=1}
-C {lab_pin.sym} 200 150 0 0 {name=l39 lab=SRC1}
-C {lab_pin.sym} 200 210 0 0 {name=l40 lab=TOP1}
-T {head: models 8 poly contacts at rcp1} 220 175 0 0 0.15 0.15 {}
-T {with the link, 183 ohm tt, 225 ohm ss_cold} 220 190 0 0 0.15 0.15 {}
+C {lab_pin.sym} 0 270 0 0 {name=l35 lab=SRC0}
+C {lab_pin.sym} 0 330 0 0 {name=l36 lab=FL0}
+T {link, heads of 8 contacts in the level above} 20 285 0 0 0.15 0.15 {}
+T {1.65 um: the shortest that Magic draws} 20 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_generic_po.sym} 200 300 0 0 {name=RF1 W=0.6 L=1.65 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 200 270 0 0 {name=l41 lab=TOP1}
-C {lab_pin.sym} 200 330 0 0 {name=l42 lab=BOTTOM1}
-T {fuse link: 146 ohm at tt; 1.65 um is the} 220 285 0 0 0.15 0.15 {}
-T {shortest link that Magic draws} 220 300 0 0 0.15 0.15 {}
-C {res.sym} 200 420 0 0 {name=RHB1 value=\{rcp1/8\} m=1}
-C {lab_pin.sym} 200 390 0 0 {name=l43 lab=BOTTOM1}
-C {lab_pin.sym} 200 450 0 0 {name=l44 lab=FL1}
-T {head: models 8 poly contacts at rcp1} 220 415 0 0 0.15 0.15 {}
-C {res.sym} 400 180 0 0 {name=RHT2 value=\{rcp1/8\} m=1}
-C {lab_pin.sym} 400 150 0 0 {name=l45 lab=SRC2}
-C {lab_pin.sym} 400 210 0 0 {name=l46 lab=TOP2}
-T {head: models 8 poly contacts at rcp1} 420 175 0 0 0.15 0.15 {}
-T {with the link, 183 ohm tt, 225 ohm ss_cold} 420 190 0 0 0.15 0.15 {}
+C {lab_pin.sym} 200 270 0 0 {name=l41 lab=SRC1}
+C {lab_pin.sym} 200 330 0 0 {name=l42 lab=FL1}
+T {link, heads of 8 contacts in the level above} 220 285 0 0 0.15 0.15 {}
+T {1.65 um: the shortest that Magic draws} 220 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_generic_po.sym} 400 300 0 0 {name=RF2 W=0.6 L=1.65 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 270 0 0 {name=l47 lab=TOP2}
-C {lab_pin.sym} 400 330 0 0 {name=l48 lab=BOTTOM2}
-T {fuse link: 146 ohm at tt; 1.65 um is the} 420 285 0 0 0.15 0.15 {}
-T {shortest link that Magic draws} 420 300 0 0 0.15 0.15 {}
-C {res.sym} 400 420 0 0 {name=RHB2 value=\{rcp1/8\} m=1}
-C {lab_pin.sym} 400 390 0 0 {name=l49 lab=BOTTOM2}
-C {lab_pin.sym} 400 450 0 0 {name=l50 lab=FL2}
-T {head: models 8 poly contacts at rcp1} 420 415 0 0 0.15 0.15 {}
-C {res.sym} 600 180 0 0 {name=RHT3 value=\{rcp1/8\} m=1}
-C {lab_pin.sym} 600 150 0 0 {name=l51 lab=SRC3}
-C {lab_pin.sym} 600 210 0 0 {name=l52 lab=TOP3}
-T {head: models 8 poly contacts at rcp1} 620 175 0 0 0.15 0.15 {}
-T {with the link, 183 ohm tt, 225 ohm ss_cold} 620 190 0 0 0.15 0.15 {}
+C {lab_pin.sym} 400 270 0 0 {name=l47 lab=SRC2}
+C {lab_pin.sym} 400 330 0 0 {name=l48 lab=FL2}
+T {link, heads of 8 contacts in the level above} 420 285 0 0 0.15 0.15 {}
+T {1.65 um: the shortest that Magic draws} 420 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_generic_po.sym} 600 300 0 0 {name=RF3 W=0.6 L=1.65 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 270 0 0 {name=l53 lab=TOP3}
-C {lab_pin.sym} 600 330 0 0 {name=l54 lab=BOTTOM3}
-T {fuse link: 146 ohm at tt; 1.65 um is the} 620 285 0 0 0.15 0.15 {}
-T {shortest link that Magic draws} 620 300 0 0 0.15 0.15 {}
-C {res.sym} 600 420 0 0 {name=RHB3 value=\{rcp1/8\} m=1}
-C {lab_pin.sym} 600 390 0 0 {name=l55 lab=BOTTOM3}
-C {lab_pin.sym} 600 450 0 0 {name=l56 lab=FL3}
-T {head: models 8 poly contacts at rcp1} 620 415 0 0 0.15 0.15 {}
-C {res.sym} 800 180 0 0 {name=RHT4 value=\{rcp1/8\} m=1}
-C {lab_pin.sym} 800 150 0 0 {name=l57 lab=SRC4}
-C {lab_pin.sym} 800 210 0 0 {name=l58 lab=TOP4}
-T {head: models 8 poly contacts at rcp1} 820 175 0 0 0.15 0.15 {}
-T {with the link, 183 ohm tt, 225 ohm ss_cold} 820 190 0 0 0.15 0.15 {}
+C {lab_pin.sym} 600 270 0 0 {name=l53 lab=SRC3}
+C {lab_pin.sym} 600 330 0 0 {name=l54 lab=FL3}
+T {link, heads of 8 contacts in the level above} 620 285 0 0 0.15 0.15 {}
+T {1.65 um: the shortest that Magic draws} 620 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_generic_po.sym} 800 300 0 0 {name=RF4 W=0.6 L=1.65 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 270 0 0 {name=l59 lab=TOP4}
-C {lab_pin.sym} 800 330 0 0 {name=l60 lab=BOTTOM4}
-T {fuse link: 146 ohm at tt; 1.65 um is the} 820 285 0 0 0.15 0.15 {}
-T {shortest link that Magic draws} 820 300 0 0 0.15 0.15 {}
-C {res.sym} 800 420 0 0 {name=RHB4 value=\{rcp1/8\} m=1}
-C {lab_pin.sym} 800 390 0 0 {name=l61 lab=BOTTOM4}
-C {lab_pin.sym} 800 450 0 0 {name=l62 lab=FL4}
-T {head: models 8 poly contacts at rcp1} 820 415 0 0 0.15 0.15 {}
-C {res.sym} 1000 180 0 0 {name=RHT5 value=\{rcp1/8\} m=1}
-C {lab_pin.sym} 1000 150 0 0 {name=l63 lab=SRC5}
-C {lab_pin.sym} 1000 210 0 0 {name=l64 lab=TOP5}
-T {head: models 8 poly contacts at rcp1} 1020 175 0 0 0.15 0.15 {}
-T {with the link, 183 ohm tt, 225 ohm ss_cold} 1020 190 0 0 0.15 0.15 {}
+C {lab_pin.sym} 800 270 0 0 {name=l59 lab=SRC4}
+C {lab_pin.sym} 800 330 0 0 {name=l60 lab=FL4}
+T {link, heads of 8 contacts in the level above} 820 285 0 0 0.15 0.15 {}
+T {1.65 um: the shortest that Magic draws} 820 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_generic_po.sym} 1000 300 0 0 {name=RF5 W=0.6 L=1.65 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 270 0 0 {name=l65 lab=TOP5}
-C {lab_pin.sym} 1000 330 0 0 {name=l66 lab=BOTTOM5}
-T {fuse link: 146 ohm at tt; 1.65 um is the} 1020 285 0 0 0.15 0.15 {}
-T {shortest link that Magic draws} 1020 300 0 0 0.15 0.15 {}
-C {res.sym} 1000 420 0 0 {name=RHB5 value=\{rcp1/8\} m=1}
-C {lab_pin.sym} 1000 390 0 0 {name=l67 lab=BOTTOM5}
-C {lab_pin.sym} 1000 450 0 0 {name=l68 lab=FL5}
-T {head: models 8 poly contacts at rcp1} 1020 415 0 0 0.15 0.15 {}
-C {res.sym} 1200 180 0 0 {name=RHT6 value=\{rcp1/8\} m=1}
-C {lab_pin.sym} 1200 150 0 0 {name=l69 lab=SRC6}
-C {lab_pin.sym} 1200 210 0 0 {name=l70 lab=TOP6}
-T {head: models 8 poly contacts at rcp1} 1220 175 0 0 0.15 0.15 {}
-T {with the link, 183 ohm tt, 225 ohm ss_cold} 1220 190 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1000 270 0 0 {name=l65 lab=SRC5}
+C {lab_pin.sym} 1000 330 0 0 {name=l66 lab=FL5}
+T {link, heads of 8 contacts in the level above} 1020 285 0 0 0.15 0.15 {}
+T {1.65 um: the shortest that Magic draws} 1020 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_generic_po.sym} 1200 300 0 0 {name=RF6 W=0.6 L=1.65 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 270 0 0 {name=l71 lab=TOP6}
-C {lab_pin.sym} 1200 330 0 0 {name=l72 lab=BOTTOM6}
-T {fuse link: 146 ohm at tt; 1.65 um is the} 1220 285 0 0 0.15 0.15 {}
-T {shortest link that Magic draws} 1220 300 0 0 0.15 0.15 {}
-C {res.sym} 1200 420 0 0 {name=RHB6 value=\{rcp1/8\} m=1}
-C {lab_pin.sym} 1200 390 0 0 {name=l73 lab=BOTTOM6}
-C {lab_pin.sym} 1200 450 0 0 {name=l74 lab=FL6}
-T {head: models 8 poly contacts at rcp1} 1220 415 0 0 0.15 0.15 {}
-C {res.sym} 1400 180 0 0 {name=RHT7 value=\{rcp1/8\} m=1}
-C {lab_pin.sym} 1400 150 0 0 {name=l75 lab=SRC7}
-C {lab_pin.sym} 1400 210 0 0 {name=l76 lab=TOP7}
-T {head: models 8 poly contacts at rcp1} 1420 175 0 0 0.15 0.15 {}
-T {with the link, 183 ohm tt, 225 ohm ss_cold} 1420 190 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1200 270 0 0 {name=l71 lab=SRC6}
+C {lab_pin.sym} 1200 330 0 0 {name=l72 lab=FL6}
+T {link, heads of 8 contacts in the level above} 1220 285 0 0 0.15 0.15 {}
+T {1.65 um: the shortest that Magic draws} 1220 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_generic_po.sym} 1400 300 0 0 {name=RF7 W=0.6 L=1.65 model=res_generic_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1400 270 0 0 {name=l77 lab=TOP7}
-C {lab_pin.sym} 1400 330 0 0 {name=l78 lab=BOTTOM7}
-T {fuse link: 146 ohm at tt; 1.65 um is the} 1420 285 0 0 0.15 0.15 {}
-T {shortest link that Magic draws} 1420 300 0 0 0.15 0.15 {}
-C {res.sym} 1400 420 0 0 {name=RHB7 value=\{rcp1/8\} m=1}
-C {lab_pin.sym} 1400 390 0 0 {name=l79 lab=BOTTOM7}
-C {lab_pin.sym} 1400 450 0 0 {name=l80 lab=FL7}
-T {head: models 8 poly contacts at rcp1} 1420 415 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1400 270 0 0 {name=l77 lab=SRC7}
+C {lab_pin.sym} 1400 330 0 0 {name=l78 lab=FL7}
+T {link, heads of 8 contacts in the level above} 1420 285 0 0 0.15 0.15 {}
+T {1.65 um: the shortest that Magic draws} 1420 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MPF L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 730 0 0 {name=l81 lab=BL}
 C {lab_pin.sym} -20 700 0 1 {name=l82 lab=PRE_BF}
@@ -198,3 +126,93 @@ C {lab_pin.sym} 180 700 0 1 {name=l86 lab=PRE_BQ}
 C {lab_pin.sym} 220 670 0 0 {name=l87 lab=VDDD}
 C {lab_pin.sym} 220 700 0 0 {name=l88 lab=VDDD}
 T {quiet precharge W=0.6: 97% of VDD at ss_cold in 250 ns} 140 750 0 0 0.15 0.15 {}
+T {Dummy taps: BL carries its third of BLR's 16 latch taps and detector, less its own tap} 0 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MDN0 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=ld1 lab=BL}
+C {lab_pin.sym} -20 1000 0 1 {name=ld2 lab=VDDD}
+C {lab_pin.sym} 20 1030 0 0 {name=ld3 lab=HD0}
+C {lab_pin.sym} 20 1000 0 0 {name=ld4 lab=VSS}
+T {pass copy, held on} -60 1050 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1150 0 0 {name=MDP0 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1180 0 0 {name=ld5 lab=BL}
+C {lab_pin.sym} -20 1150 0 1 {name=ld6 lab=VSS}
+C {lab_pin.sym} 20 1120 0 0 {name=ld7 lab=HD0}
+C {lab_pin.sym} 20 1150 0 0 {name=ld8 lab=VDDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=MDI0 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1330 0 0 {name=ld9 lab=VSS}
+C {lab_pin.sym} -20 1300 0 1 {name=ld10 lab=HD0}
+C {lab_pin.sym} 20 1270 0 0 {name=ld11 lab=VSS}
+C {lab_pin.sym} 20 1300 0 0 {name=ld12 lab=VDDD}
+T {input copy, held off} -60 1350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=MDN1 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 970 0 0 {name=ld13 lab=BL}
+C {lab_pin.sym} 180 1000 0 1 {name=ld14 lab=VDDD}
+C {lab_pin.sym} 220 1030 0 0 {name=ld15 lab=HD1}
+C {lab_pin.sym} 220 1000 0 0 {name=ld16 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1150 0 0 {name=MDP1 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1180 0 0 {name=ld17 lab=BL}
+C {lab_pin.sym} 180 1150 0 1 {name=ld18 lab=VSS}
+C {lab_pin.sym} 220 1120 0 0 {name=ld19 lab=HD1}
+C {lab_pin.sym} 220 1150 0 0 {name=ld20 lab=VDDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1300 0 0 {name=MDI1 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 1330 0 0 {name=ld21 lab=VSS}
+C {lab_pin.sym} 180 1300 0 1 {name=ld22 lab=HD1}
+C {lab_pin.sym} 220 1270 0 0 {name=ld23 lab=VSS}
+C {lab_pin.sym} 220 1300 0 0 {name=ld24 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=MDN2 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 970 0 0 {name=ld25 lab=BL}
+C {lab_pin.sym} 380 1000 0 1 {name=ld26 lab=VDDD}
+C {lab_pin.sym} 420 1030 0 0 {name=ld27 lab=HD2}
+C {lab_pin.sym} 420 1000 0 0 {name=ld28 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1150 0 0 {name=MDP2 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1180 0 0 {name=ld29 lab=BL}
+C {lab_pin.sym} 380 1150 0 1 {name=ld30 lab=VSS}
+C {lab_pin.sym} 420 1120 0 0 {name=ld31 lab=HD2}
+C {lab_pin.sym} 420 1150 0 0 {name=ld32 lab=VDDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1300 0 0 {name=MDI2 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 1330 0 0 {name=ld33 lab=VSS}
+C {lab_pin.sym} 380 1300 0 1 {name=ld34 lab=HD2}
+C {lab_pin.sym} 420 1270 0 0 {name=ld35 lab=VSS}
+C {lab_pin.sym} 420 1300 0 0 {name=ld36 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=MDN3 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 970 0 0 {name=ld37 lab=BL}
+C {lab_pin.sym} 580 1000 0 1 {name=ld38 lab=VDDD}
+C {lab_pin.sym} 620 1030 0 0 {name=ld39 lab=HD3}
+C {lab_pin.sym} 620 1000 0 0 {name=ld40 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1150 0 0 {name=MDP3 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1180 0 0 {name=ld41 lab=BL}
+C {lab_pin.sym} 580 1150 0 1 {name=ld42 lab=VSS}
+C {lab_pin.sym} 620 1120 0 0 {name=ld43 lab=HD3}
+C {lab_pin.sym} 620 1150 0 0 {name=ld44 lab=VDDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1300 0 0 {name=MDI3 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 1330 0 0 {name=ld45 lab=VSS}
+C {lab_pin.sym} 580 1300 0 1 {name=ld46 lab=HD3}
+C {lab_pin.sym} 620 1270 0 0 {name=ld47 lab=VSS}
+C {lab_pin.sym} 620 1300 0 0 {name=ld48 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MDN4 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 970 0 0 {name=ld49 lab=BL}
+C {lab_pin.sym} 780 1000 0 1 {name=ld50 lab=VDDD}
+C {lab_pin.sym} 820 1030 0 0 {name=ld51 lab=HD4}
+C {lab_pin.sym} 820 1000 0 0 {name=ld52 lab=VSS}
+T {a third of a tap} 740 1050 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1150 0 0 {name=MDP4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1180 0 0 {name=ld53 lab=BL}
+C {lab_pin.sym} 780 1150 0 1 {name=ld54 lab=VSS}
+C {lab_pin.sym} 820 1120 0 0 {name=ld55 lab=HD4}
+C {lab_pin.sym} 820 1150 0 0 {name=ld56 lab=VDDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1300 0 0 {name=MDI4 L=0.5 W=1.33 nf=1 mult=1 ad=0.3857 as=0.3857 pd=3.24 ps=3.24 nrd=0.218 nrs=0.218 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 1330 0 0 {name=ld57 lab=VSS}
+C {lab_pin.sym} 780 1300 0 1 {name=ld58 lab=HD4}
+C {lab_pin.sym} 820 1270 0 0 {name=ld59 lab=VSS}
+C {lab_pin.sym} 820 1300 0 0 {name=ld60 lab=VDDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1000 0 0 {name=MDD1 L=0.35 W=1.33 nf=1 mult=1 ad=0.3857 as=0.3857 pd=3.24 ps=3.24 nrd=0.218 nrs=0.218 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 1030 0 0 {name=ld61 lab=VDDD}
+C {lab_pin.sym} 980 1000 0 1 {name=ld62 lab=BL}
+C {lab_pin.sym} 1020 970 0 0 {name=ld63 lab=VDDD}
+C {lab_pin.sym} 1020 1000 0 0 {name=ld64 lab=VDDD}
+T {a third of the detector} 940 1050 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1150 0 0 {name=MDD2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 1120 0 0 {name=ld65 lab=VSS}
+C {lab_pin.sym} 980 1150 0 1 {name=ld66 lab=BL}
+C {lab_pin.sym} 1020 1180 0 0 {name=ld67 lab=VSS}
+C {lab_pin.sym} 1020 1150 0 0 {name=ld68 lab=VSS}

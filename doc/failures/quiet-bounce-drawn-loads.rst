@@ -1,0 +1,39 @@
+=====================================================
+Quiet supply bounce with the drawn bitline loads
+=====================================================
+
+Cause
+-----
+
+The estimated wire loads of the first floorplan (110 fF a bitline, 300 fF on
+BLR, 50 fF a word line) were replaced by the wiring between cells only
+(8 fF a bitline, 24 fF on BLR, 1 fF a word line), since the leaves' own
+wiring comes with their extraction. Each data bitline also got its dummy taps.
+The read bench at tt on the schematic leaves (5 kohm, signoff sim, before any
+extracted leaf was simulated) then gave:
+
+=========================  ===========  ============
+Figure                     before       after
+=========================  ===========  ============
+energy_quiet_pj            18.1         13.7
+quiet_corner_mhz           5.6          9.5
+quiet_pins_mhz             below 10     9.75
+quiet_bounce_mv            4.3          50.4
+=========================  ===========  ============
+
+The bounce peaks 201 ns into a quiet word, when ARM falls and HOLD drops. The
+16 held latch inputs (about 1.34 V) are let back onto bitlines that sit near
+0 V. With about 90 fF a bitline instead of about 190 fF, a pulse of 1.8 mA,
+about 1 ns long, flows from VDDD to VSS, and the die-side VSS moves by 50 mV.
+The quiet corner rises because the quiet precharge device and quiet pull-up
+now drive about half the load, which is the missed quiet_output_sizing budget
+(C/(K_p VDD) of 10 ns) made worse.
+
+Fix
+---
+
+Not made yet. The quiet output devices must be sized again for the drawn
+loads, and the held nodes must not be let back onto discharged bitlines while
+the supplies are unfiltered, for example by keeping the pass pair open until
+precharge starts. The changes stay off the main line until the read rows are
+met again.

@@ -54,16 +54,23 @@ proc mcon_at {x y} {
     rect mcon   [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
-# metal1-to-metal2 contact over x1..x2, y1..y2
-proc via_at {x1 y1 x2 y2} { rect via1 $x1 $y1 $x2 $y2 }
+# metal1-to-metal2 contact; each metal runs on 0.03 um past it along m1 or m2
+proc via_at {x1 y1 x2 y2 {m1 y} {m2 y}} {
+    foreach layer {metal1 metal2} dir [list $m1 $m2] {
+        set dx [expr {$dir eq "x" ? 0.03 : 0}]
+        set dy [expr {$dir eq "y" ? 0.03 : 0}]
+        rect $layer [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+    }
+    rect via1 $x1 $y1 $x2 $y2
+}
 
 # poly link head with eight contacts: the generator's own cut plus seven
 proc dogbone {x y side} {
     set ylo [expr {$y + $side * 1.965}]
     set yhi [expr {$y + $side * 2.975}]
-    rect poly    [expr {$x - 0.475}] [expr {min($ylo, $yhi)}] [expr {$x + 0.475}] [expr {max($ylo, $yhi)}]
-    rect locali  [expr {$x - 0.505}] [expr {min($ylo, $yhi)}] [expr {$x + 0.505}] [expr {max($ylo, $yhi)}]
-    foreach {dx cut} {-0.34 2.81  0.34 2.81  -0.34 2.47  0.0 2.47  0.34 2.47  -0.17 2.13  0.17 2.13} {
+    rect poly    [expr {$x - 0.61}] [expr {min($ylo, $yhi)}] [expr {$x + 0.61}] [expr {max($ylo, $yhi)}]
+    rect locali  [expr {$x - 0.64}] [expr {min($ylo, $yhi)}] [expr {$x + 0.64}] [expr {max($ylo, $yhi)}]
+    foreach {dx cut} {-0.475 2.81  0.475 2.81  -0.34 2.47  0.0 2.47  0.34 2.47  -0.17 2.13  0.17 2.13} {
         set cx [expr {$x + $dx}]
         set cy [expr {$y + $side * $cut}]
         rect polycont [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
@@ -125,18 +132,20 @@ proc track {x0 kind {copy ""}} {
     # ---------------------------------------------------------------------
     # Bitline, substrate taps
     # ---------------------------------------------------------------------
-    set ytop [expr {[lindex [wl_y 7] 1]}]
+    set ytop [lindex [wl_y 7] 1]
     rect metal2 [expr {$x0 + 0.55}] 0 [expr {$x0 + 0.95}] [expr {[row_y 7] + 1.6}]
     rect metal2 [expr {$x0 + 0.55}] $::Y0 [expr {$x0 + 1.015}] [expr {[row_y 7] + 1.6}]
 
     if {$kind eq "fuse"} {
         set ytap 19.55
-        set yli  19.10
+        set yli  19.15
     } else {
         set ytap 13.50
         set yli  13.50
         set ytop [expr {$::Y0 + 62.6}]
     }
+
+    # tap strip on the left edge, tied to the VSS line
     rect psubdiff     [expr {$x0 + 0.1}]   $ytap [expr {$x0 + 0.44}]  $ytop
     rect psubdiffcont [expr {$x0 + 0.185}] [expr {$ytap + 0.12}] [expr {$x0 + 0.355}] [expr {$ytop - 0.12}]
     rect locali       [expr {$x0 + 0.1}]   $yli  [expr {$x0 + 0.44}]  $ytop
@@ -194,12 +203,12 @@ proc dummy_taps {x0} {
     rect mcon         [expr {$x0 + 1.37}] 0.27 [expr {$x0 + 1.54}] 0.44
     via_at [expr {$x0 + 1.62}] 0.2 [expr {$x0 + 1.88}] 0.55
     rect metal2 [expr {$x0 + 1.6}] 0.17 [expr {$x0 + 1.9}] 19.13
-    via_at [expr {$x0 + 1.62}] 18.8 [expr {$x0 + 1.88}] 19.1
+    via_at [expr {$x0 + 1.62}] 18.8 [expr {$x0 + 1.88}] 19.1 x
 
     # BL bars under the nfet and over the pfet rows
     foreach {ylo yhi} {0.8 1.1  17.1 17.4} {
         rect metal1 [expr {$x0 + 0.55}] $ylo [expr {$x0 + 4.85}] $yhi
-        via_at [expr {$x0 + 0.6}] $ylo [expr {$x0 + 0.9}] $yhi
+        via_at [expr {$x0 + 0.6}] $ylo [expr {$x0 + 0.9}] $yhi x
     }
 
     # pass gates and gate loads
@@ -226,14 +235,14 @@ proc dummy_taps {x0} {
     rect metal2 [expr {$x - 0.35}] 3.37 [expr {$x - 0.09}] 18.55
     device MDI4 pfet_01v8_lvt [expr {$x0 + 4.28}] 10.05 w 1.33 l 0.5 nf 1 guard 0 topc 0 botc 1
     rect metal1 [expr {$x0 + 4.05}] 9.1 [expr {$x0 + 4.51}] 9.4
-    via_at [expr {$x0 + 4.15}] 9.1 [expr {$x0 + 4.41}] 9.4
+    via_at [expr {$x0 + 4.15}] 9.1 [expr {$x0 + 4.41}] 9.4 x
     rect metal1 [expr {$x0 + 1.55}] 10.85 [expr {$x0 + 4.79}] 11.15
-    via_at [expr {$x0 + 1.62}] 10.85 [expr {$x0 + 1.88}] 11.15
+    via_at [expr {$x0 + 1.62}] 10.85 [expr {$x0 + 1.88}] 11.15 x
 
     # VSS bars over the gate load rows
     foreach y {12.6 15.5} {
         rect metal1 [expr {$x0 + 0.345}] [expr {$y + 1.15}] [expr {$x0 + 4.355}] [expr {$y + 1.45}]
-        via_at [expr {$x0 + 1.62}] [expr {$y + 1.15}] [expr {$x0 + 1.88}] [expr {$y + 1.45}]
+        via_at [expr {$x0 + 1.62}] [expr {$y + 1.15}] [expr {$x0 + 1.88}] [expr {$y + 1.45}] x
     }
 
     # detector taps: gate on BL, channel on the rail
@@ -243,7 +252,7 @@ proc dummy_taps {x0} {
     rect metal1 [expr {$x0 + 0.865}] 19.1 [expr {$x0 + 1.095}] 19.6
     rect metal1 [expr {$x0 + 1.305}] 19.1 [expr {$x0 + 1.535}] 19.6
     rect metal1 [expr {$x0 + 1.04}] 20.115 [expr {$x0 + 1.36}] 20.415
-    via_at [expr {$x0 + 1.07}] 20.115 [expr {$x0 + 1.33}] 20.415
+    via_at [expr {$x0 + 1.07}] 20.115 [expr {$x0 + 1.33}] 20.415 x x
     rect metal2 [expr {$x0 + 0.55}] 20.115 [expr {$x0 + 1.36}] 20.415
 }
 
@@ -253,7 +262,7 @@ proc gate_load {name x y track w l nf} {
     set left  [expr {min($x - 0.625, $track - 0.03)}]
     set right [expr {max($x + 0.625, $track + 0.29)}]
     rect metal1 $left [expr {$y - 1.3}] $right [expr {$y - 1.0}]
-    via_at $track [expr {$y - 1.3}] [expr {$track + 0.26}] [expr {$y - 1.0}]
+    via_at $track [expr {$y - 1.3}] [expr {$track + 0.26}] [expr {$y - 1.0}] x
 }
 
 # -----------------------------------------------------------------------------

@@ -23,6 +23,7 @@ for {set k 0} {$k < 8} {incr k} {
 }
 pin BL metal2 0.55 0 0.95 0.4
 
+property FIXED_BBOX [list 0 0 [expr {round($PITCH * 100)}] [expr {round(($Y0 + 8 * $ROW) * 100)}]]
 select top cell
 gds write wolra_col.gds
 quit -noprompt

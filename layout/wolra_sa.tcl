@@ -228,6 +228,7 @@ rect metal1 -3.95 23.685 -3.6 23.915
 via1 -3.95 23.75
 vw metal2 -3.95 23.75 22.325
 via1 -3.95 22.325
+rect metal1 -4.11 22.165 -3.6 22.485
 
 # HOLDB to the n switches
 foreach name {XMSNP XMSNN} { gate_stub $name 23.325 }
@@ -242,6 +243,7 @@ rect metal1 3.6 21.71 4.11 22.03
 via1 3.95 21.87
 vw metal2 3.95 21.87 22.825
 via1 3.95 22.825
+rect metal1 3.6 22.665 4.11 22.985
 
 # INP and INN down to both switches
 foreach s {-1 1} {
@@ -257,7 +259,7 @@ foreach s {-1 1} {
     via1 $x 25.0
     via1 $x 20.7
     vw metal2 $x 25.0 20.0
-    hw metal2 20.0 $x [expr {$s * 2.75}]
+    hw metal2 20.0 [expr {$s * 0.65}] [expr {$s * 2.82}]
 }
 vw metal2 -2.75 20.0 12.6
 via2 -2.75 12.6
@@ -293,23 +295,23 @@ foreach x {-0.72 0.72} {
 }
 
 # drain lines DA and DB
-hw metal3 11.2 -4.045 1.765 0.34
-hw metal3 10.5 -1.765 4.045 0.34
+hw metal3 10.65 -4.045 1.765 0.34
+hw metal3 9.8  -1.765 4.045 0.34
 foreach x {-1.765 1.765} {
     via1 $x 13.7
-    vw metal2 $x 13.7 11.2
-    via2 $x 11.2
+    vw metal2 $x 13.7 10.65
+    via2 $x 10.65
 }
 foreach x {-0.325 0.325} {
     via1 $x 13.7
-    vw metal2 $x 13.7 10.5
-    via2 $x 10.5
+    vw metal2 $x 13.7 9.8
+    via2 $x 9.8
 }
-foreach {x y} {-0.795 11.2  0.795 10.5} {
-    via1 $x 10.1
-    vw metal2 $x 10.1 $y
-    via2 $x $y
-}
+via1 -0.795 10.35
+vw metal2 -0.795 10.35 10.65
+via2 -0.795 10.65
+stack 0.795 9.8
+hw metal2 9.8 0.325 0.795 0.37
 
 # =============================================================================
 # Cross-coupled pair and reset
@@ -337,7 +339,7 @@ via2 -0.32 7.75
 via2  0.32 8.45
 
 # reset drains
-foreach {x y} {-2.605 7.75  2.605 8.45  -4.045 11.2  4.045 10.5} {
+foreach {x y} {-2.605 7.75  2.605 8.45  -4.045 10.65  4.045 9.8} {
     via1 $x 6.48
     vw metal2 $x 6.48 $y
     via2 $x $y

@@ -270,14 +270,25 @@ via2  2.75 11.9
 # Tail and input pair
 # =============================================================================
 
-# CLKB from the clock inverter down the right side
+# CLKB from the clock inverter, split to both sides at the tail gates.
+# The two drops run 1.45 um clear of the HP and HN drops so that the clock
+# edge couples equally, and weakly, into both held inputs.
 via1 3.38 24.5
 via1 3.38 20.5
-vw metal2 3.38 24.5 7.1
-via2 3.38 18.42
-hw metal3 18.42 0 3.38 0.34
+vw metal2 3.38 24.5 20.0
+hw metal2 20.0 3.31 4.27
+hw metal3 18.42 -4.2 4.2 0.34
 hw metal1 18.42 -0.55 0.55 0.23
 stack 0 18.42
+foreach s {-1 1} {
+    set outer [expr {$s * 4.2}]
+    set inner [expr {$s * 3.38}]
+    via2 $outer 18.42
+    vw metal2 $outer [expr {$s > 0 ? 20.0 : 18.42}] 11.2
+    hw metal2 11.2 [expr {$s * 4.27}] [expr {$s * 3.31}]
+    vw metal2 $inner 11.2 7.1
+    via1 $inner 7.1
+}
 
 # TAIL bar
 hw metal1 15.2 -2.67 2.67 0.23
@@ -293,6 +304,9 @@ foreach x {-0.72 0.72} {
     vw metal2 $x 12.6 11.9
     via2 $x 11.9
 }
+
+# HP drops padded to the length of the HN drops
+foreach x {-2.75 -2.16 2.16} { vw metal2 $x 12.6 11.9 }
 
 # drain lines DA and DB
 hw metal3 10.65 -4.045 1.765 0.34
@@ -345,13 +359,10 @@ foreach {x y} {-2.605 7.75  2.605 8.45  -4.045 10.65  4.045 9.8} {
     via2 $x $y
 }
 
-# CLKB to the reset gates
+# reset gate bars, fed by the CLKB drops
 foreach s {-1 1} {
     hw metal1 7.005 [expr {$s * 3.825}] [expr {$s * 2.825}] 0.23
 }
-hw metal3 7.1 -3.38 3.38 0.34
-stack -3.38 7.1
-stack  3.38 7.1
 
 # =============================================================================
 # SR output latch

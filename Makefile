@@ -36,12 +36,23 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN    := wolra_col wolra_refcol wolra_sa wolra_strobe wolra_wldrv
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/layout/wolra_core.gds
 
 build/layout/%.gds: layout/%.tcl $(wildcard layout/*_lib.tcl)
 	@mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
 	@mv build/layout/$*/$*.gds $@ 2>/dev/null || { tail -20 build/layout/$*/magic.log; exit 1; }
+
+# The core reads the leaf GDS files from build/layout.
+build/layout/wolra_core.gds: $(LAYOUTS)
+
+# Picture of the core for the documents, outside all
+PYTHON_EXE ?= python3
+
+.PHONY: plot
+
+plot: build/layout/wolra_core.gds
+	$(PYTHON_EXE) layout/plot_core.py
 
 # -----------------------------------------------------------------------------
 # Sequencer for d_cosim

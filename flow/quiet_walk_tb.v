@@ -26,8 +26,8 @@ module quiet_walk_tb;
 
     // Array model
     // The latches fire 100 ns after the word line rises, with the
-    // checkerboard of the read bench, and are released by precharge.
-    always @(posedge arm) begin
+    // checkerboard of the read bench, and are released as ARM falls.
+    always @(posedge (|wl_en)) begin
         row = 3'd0;
         while (row < 3'd7 && !wl_en[row]) row = row + 3'd1;
         #100;
@@ -35,7 +35,7 @@ module quiet_walk_tb;
         valid = 1'b1;
     end
 
-    always @(posedge pre) valid = 1'b0;
+    always @(negedge arm) #2 valid = 1'b0;
 
     // Walk
     initial begin

@@ -38,11 +38,15 @@ module wolra_seq #(
     //   S4      0     110     4            5            capture, strobe, word line off
     //                                                   (earlier, at VALID)
     //   S5      1     000     5            6            precharge on
-    //   S6-S8   1             6 to 8       -            skipped in fast mode
+    //   S6      1     001     6            -            skipped in fast mode
+    //   S7      1     011     7            -            ARM off, skipped in fast mode
+    //   S8      1     111     8            -            skipped in fast mode
     //   S9      1     110     9            7            rest state between walks
+    //                                                   (ARM off in fast mode)
     //
-    // The word line decode is count[0] in the first half and the precharge
-    // decode is half. Neither bit moves at the wrap, and half moves only after
+    // The word line decode is count[0] in the first half, the precharge
+    // decode is half, and ARM is off only where half and count[1] are both
+    // set. None of these bits moves at the wrap, and half moves only after
     // it, so the outputs cannot glitch. The fast jump from S5 to S9 and the
     // abort jump from S5 to S8 only raise count bits, so half keeps its value.
     // While PRE and the word line are masked, the counter also times settling
@@ -334,21 +338,29 @@ module wolra_seq #(
     // In quiet mode the strobe is the second CLK cycle of S4, where the
     // prescaler is in state 10.
 
+    // ARM stays up from S0 into the precharge half. When it falls, each
+    // latch's pass pair closes onto its bitline while the tail is still on.
+    // Onto a discharged bitline that turns the input pair fully on in all 16
+    // latches at once (1.8 mA for 1 ns, 50 mV on the quiet VSS), so ARM falls
+    // only once the bitlines are recharged, 100 ns into a quiet precharge.
+
+    wire word_window = allow && !half && count[0];
+
     assign PRE = allow && half;
-    assign ARM = allow && !half && count[0];
+    assign ARM = allow && !(half && count[1]);
 
     // The word line drops as soon as VALID says that the latches have fired
     // and hold their data, so its driver stops pulling it up to the full
     // supply for the rest of the word; the bitlines, which collapse around
     // the decision, still recharge nearly in full. Without VALID it stays up
-    // until ARM falls, as before. fired is set only while ARM is
-    // high and cleared while it is low, and VALID falls only after ARM, so
-    // wl_arm rises with ARM and falls once, without a glitch.
+    // until the capture step. fired is set only while ARM is high and
+    // cleared while it is low, and VALID falls only after ARM, so wl_arm
+    // rises with the word window and falls once, without a glitch.
     logic fired, wl_arm;
 
     wolra_flag fired_flag (.SET(VALID && ARM), .CLEAR(!ARM), .Q(fired));
 
-    assign wl_arm = ARM && !fired;
+    assign wl_arm = word_window && !fired;
 
     wolra_wordline word_line (.WORD(word), .ARM(wl_arm), .WL_EN);
 

@@ -19,7 +19,7 @@ module start_strobe_tb;
     int          captures, strobes, order_errors = 0, overlaps = 0;
     realtime     last_step = 0, shortest_step = 1e9, drop_time = 0;
     int          wl_pulses, wl_held = 0, wl_cut_early = 0;
-    logic        wl_before_arm_fall = 1'b0;
+    realtime     wl_rise = 0.0;
 
     wolra_seq #(.SETTLE_STEPS(4)) dut (
         .CLK(clk), .RST_N(rst_n), .EN_IN(en_in), .QUIET_IN(quiet_in), .START(start),
@@ -48,10 +48,10 @@ module start_strobe_tb;
         strobes++;
     end
 
-    // Array model: the latches fire 4 ns after ARM rises, in both modes,
-    // unless fire is low, and VALID falls 2 ns after ARM, as in the read
-    // bench
-    always @(posedge arm)
+    // Array model: the latches fire 4 ns after the word line rises, in both
+    // modes, unless fire is low, and VALID falls 2 ns after ARM, as in the
+    // read bench
+    always @(posedge (|wl_en))
         if (fire) begin
             #4;
             if (arm) valid = 1'b1;
@@ -60,8 +60,14 @@ module start_strobe_tb;
     always @(negedge arm) #2 valid = 1'b0;
 
     // The word line rises once a word and drops at VALID; without VALID it
-    // stays up until ARM falls
-    always @(posedge (|wl_en)) wl_pulses++;
+    // stays up until the capture step, three quiet steps after it rose
+    always @(posedge (|wl_en)) begin
+        wl_pulses++;
+        wl_rise = $realtime;
+    end
+
+    always @(negedge (|wl_en))
+        if (rst_n && !fire && $realtime - wl_rise < 149.0) wl_cut_early++;
 
     always @(posedge valid)
         if (arm) begin
@@ -69,11 +75,6 @@ module start_strobe_tb;
             if (wl_en != 8'h00) wl_held++;
         end
 
-    always @(posedge clk)
-        if (arm) wl_before_arm_fall = |wl_en;
-
-    always @(negedge arm)
-        if (rst_n && !fire && !wl_before_arm_fall) wl_cut_early++;
 
     // Precharge and word line never overlap
     always @(wl_en or pre)
@@ -186,7 +187,7 @@ module start_strobe_tb;
         for (int phase = 0; phase < 4; phase++) walk(1'b0, phase);
 
         // A quiet walk whose latches never fire keeps each word line up
-        // until ARM falls, and gives no strobe
+        // until the capture step, and gives no strobe
         fire = 1'b0;
         quiet_in = 1'b1;
         strobe_cycles = 0;
@@ -195,7 +196,7 @@ module start_strobe_tb;
         wait_walk();
         fire = 1'b1;
         check(wl_pulses == 8 && wl_cut_early == 0 && strobe_cycles == 0,
-              $sformatf("walk without VALID: %0d word line pulses, %0d cut before ARM fell, %0d DSTB cycles",
+              $sformatf("walk without VALID: %0d word line pulses, %0d cut before the capture step, %0d DSTB cycles",
                         wl_pulses, wl_cut_early, strobe_cycles));
 
         // START during a walk is ignored

@@ -102,6 +102,24 @@ rsl7west sl7 vss sky130_fd_pr__res_generic_m1 w=0.6 l=50
 rsl7east sl7 vss sky130_fd_pr__res_generic_m1 w=0.6 l=50
 csl7 sl7 vss 10f
 
+* BLR's other fifteen latch taps of the array, which the column's dummy taps
+* stand for, joined to the core's own BLR, HOLD and STB nodes
+xtap1  vdds vss xcore.hold xcore.stb vdds xcore.blr qt1  qbt1  wolra_sa
+xtap2  vdds vss xcore.hold xcore.stb vdds xcore.blr qt2  qbt2  wolra_sa
+xtap3  vdds vss xcore.hold xcore.stb vdds xcore.blr qt3  qbt3  wolra_sa
+xtap4  vdds vss xcore.hold xcore.stb vdds xcore.blr qt4  qbt4  wolra_sa
+xtap5  vdds vss xcore.hold xcore.stb vdds xcore.blr qt5  qbt5  wolra_sa
+xtap6  vdds vss xcore.hold xcore.stb vdds xcore.blr qt6  qbt6  wolra_sa
+xtap7  vdds vss xcore.hold xcore.stb vdds xcore.blr qt7  qbt7  wolra_sa
+xtap8  vdds vss xcore.hold xcore.stb vdds xcore.blr qt8  qbt8  wolra_sa
+xtap9  vdds vss xcore.hold xcore.stb vdds xcore.blr qt9  qbt9  wolra_sa
+xtap10 vdds vss xcore.hold xcore.stb vdds xcore.blr qt10 qbt10 wolra_sa
+xtap11 vdds vss xcore.hold xcore.stb vdds xcore.blr qt11 qbt11 wolra_sa
+xtap12 vdds vss xcore.hold xcore.stb vdds xcore.blr qt12 qbt12 wolra_sa
+xtap13 vdds vss xcore.hold xcore.stb vdds xcore.blr qt13 qbt13 wolra_sa
+xtap14 vdds vss xcore.hold xcore.stb vdds xcore.blr qt14 qbt14 wolra_sa
+xtap15 vdds vss xcore.hold xcore.stb vdds xcore.blr qt15 qbt15 wolra_sa
+
 * Sequencer input loads
 cq q vss 2f
 cvalid valid vss 2f

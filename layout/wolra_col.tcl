@@ -10,6 +10,34 @@ drc off
 track 0 fuse
 
 # -----------------------------------------------------------------------------
+# Bitline load
+# -----------------------------------------------------------------------------
+# Dummy-tap wiring to match the latch's input tap. A metal3 plate on BL lies
+# over a metal2 VSS shield, which keeps clear of the select sources and fuse
+# heads so that only the word lines pass under it.
+
+# plate length, trimmed on the ratio bench
+set LOAD_TOP 54.2
+
+# VSS shield, joined to the tap jumper at x = 1.6
+foreach {x1 y1 x2 y2} [list \
+    1.600  18.70  4.900  20.85      \
+    1.175  20.60  1.900  $LOAD_TOP  \
+    4.000  18.70  4.900  $LOAD_TOP  ] {
+    rect metal2 $x1 $y1 $x2 $y2
+}
+
+# BL plate, dropped onto BL at the foot
+set top [expr {$LOAD_TOP - 0.15}]
+foreach {x1 y1 x2 y2} [list \
+    0.580  18.85  4.750  20.70  \
+    1.325  20.70  1.750  $top   \
+    4.150  20.70  4.750  $top   ] {
+    rect metal3 $x1 $y1 $x2 $y2
+}
+rect via2 0.645 20.125 0.925 20.405
+
+# -----------------------------------------------------------------------------
 # Ports
 # -----------------------------------------------------------------------------
 foreach {name ylo yhi} $LINES {

@@ -32,8 +32,19 @@ now drive about half the load, which is the missed quiet_output_sizing budget
 Fix
 ---
 
-Not made yet. The quiet output devices must be sized again for the drawn
-loads, and the held nodes must not be let back onto discharged bitlines while
-the supplies are unfiltered, for example by keeping the pass pair open until
-precharge starts. The changes stay off the main line until the read rows are
-met again.
+The 1.8 mA pulse fits a path through the 16 input pairs. ARM fell at the
+capture step, 50 ns before precharge, so HOLD dropped while every latch's
+tail was still on. Each pass pair then closed its held input onto a bitline
+near 0 V, and both input pfets of every latch conducted the full tail
+current until STB fell a few stages later. Why the heavier first loads gave
+only 4.3 mV was not looked into in their waveforms.
+
+The sequencer now keeps ARM up from the word's first step into the precharge
+half and drops it two quiet steps after precharge starts (fast mode: one
+cycle after), when the bitlines are back near VDD, so the latch inputs rejoin
+bitlines that keep the input pair off. The word line keeps its own window and
+still drops at VALID. The read bench at tt on the schematic leaves then gave
+quiet_bounce_mv 8.5 (5 kohm) and 7.2 (10 Mohm), quiet_corner_mhz 9.6,
+quiet_pins_mhz 9.5 and energy_quiet_pj 13.0 (signoff sim, before any
+extracted leaf was simulated). The latch currents themselves were not
+probed, so the path rests on the timing and on the fix removing the pulse.

@@ -116,7 +116,7 @@ the leakage run was not read.
 
 ## 2 Use
 
-The project needs the tools of the `chip` machine (xschem, ngspice 45 with
+The project needs the tools of the `chip` machine (xschem, Magic, ngspice 45 with
 d_cosim, Verilator, Icarus Verilog, Python 3 with NumPy and pytest) and the
 sign-off command `signoff`, which judges every row. Only a run whose last line
 is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in
@@ -124,7 +124,8 @@ signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaves from xschem and builds the sequencer for d_cosim |
+| `make` | netlists the leaves from xschem, draws the five core leaves and the assembled core in Magic (build/layout/), and builds the sequencer for d_cosim |
+| `make plot` | draws doc/wolra_core_layout.png from the assembled core with KLayout |
 | `make check` | runs the tests of the measurements and the sequencer |
 | `make read` | reads all eight words at tt in both modes, both patterns, and prints the words, energy, latency and corner |
 | `make flow` | takes the sequencer through the stock OpenROAD flow and prints its slack, violations, energy and leakage |
@@ -145,11 +146,12 @@ run at tt with 5 kohm fuses takes 7 min 9 s of CPU time, 9 s over the
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics and symbols |
+| layout/ | Magic Tcl scripts of the five drawn leaves and the core assembly, and the plot script |
 | spice/ | wolra_array, wolra_top and wolra_core, hand-written SPICE |
 | rtl/ | wolra_seq.sv, its kit-cell wrappers and clock gate, and the d_cosim wrapper |
 | flow/ | the sequencer's stock-flow configuration, constraints and analysis script |
 | crossings/ | the configuration of the crossing runs |
 | benches/ | ngspice decks, the read bench's post script and its measurements |
 | signoff/ | wolra.toml, wolra_core.toml, the locked limits and the list of open items |
-| doc/ | design review, crossing runs and notes on design failures |
+| doc/ | design review, crossing runs, notes on design failures and the plot of the core |
 | tests/ | measurement and sequencer tests, cases/, faults/ |

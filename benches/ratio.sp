@@ -7,8 +7,11 @@
 * One data column with its latch, and the reference column with all sixteen
 * latch taps and the detector, wired with the array's estimates between cells.
 * With word lines low and precharge off, a test current drains BL and three
-* times that current drains BLR. Equal times from 95% to 55% of VDD mean that
+* times that current drains BLR. Equal times from 95% to 60% of VDD mean that
 * BLR carries exactly three bitlines of capacitance over the read's swing.
+* The window ends above the detector's trip point, which is 55% of VDD at
+* fs_cold, because HOLD's rise kicks BLR through the sixteen pass pairs.
+* hold_margin_ns is the time from the window's end to HOLD's rise.
 
 * ----------------------------------------------------------------------------
 * Supplies through the package model
@@ -71,18 +74,21 @@ iblr blr 0 pwl(0 0 120n 0 121n 15u)
 
 .control
 set num_threads=1
-save bl blr top
+save bl blr top hold
 tran 0.1n 200n
 let high = 0.95 * v(top)[0]
-let low  = 0.55 * v(top)[0]
+let low  = 0.60 * v(top)[0]
+let mid  = 0.5 * v(top)[0]
 meas tran bl_high  when v(bl)=$&high fall=1
 meas tran bl_low   when v(bl)=$&low fall=1
 meas tran blr_high when v(blr)=$&high fall=1
 meas tran blr_low  when v(blr)=$&low fall=1
+meas tran hold_up  when v(hold)=$&mid rise=1
 let bl_ns  = (bl_low - bl_high) * 1e9
 let blr_ns = (blr_low - blr_high) * 1e9
 let bl_ff  = 5e-6 * (bl_low - bl_high) / (high - low) * 1e15
 let error_pct = 100 * (blr_ns / bl_ns - 1)
 let error_abs_pct = abs(error_pct)
-print bl_ns blr_ns bl_ff error_pct error_abs_pct
+let hold_margin_ns = (hold_up - blr_low) * 1e9
+print bl_ns blr_ns bl_ff error_pct error_abs_pct hold_margin_ns
 .endc

@@ -17,7 +17,7 @@ track 0 fuse
 # heads so that only the word lines pass under it.
 
 # plate length, trimmed on the ratio bench
-set LOAD_TOP 54.2
+set LOAD_TOP 55.4
 
 # VSS shield, joined to the tap jumper at x = 1.6
 foreach {x1 y1 x2 y2} [list \

@@ -40,10 +40,21 @@ that each data column carries for BLR, the column was about 11 fF light.
 
 wolra_col carries a bitline load plate: a metal3 plate on BL inside a metal2
 VSS shield, over the dummy taps and the lower rows, clear of the PRE lines.
-Its length sets the load, chosen to centre the error over the corners. It is
-wiring, so it does not move with the process corner as the devices do, which
-matches the latch routing it stands for. The ratio bench on the extracted
-leaves then gave +0.18% at tt, -0.21% at ss_cold and 0.00% at ff_hot
-(signoff sim, before the whole sign-off run), within the 0.5% of the
-project row bitline_ratio. The core's read bench now hangs the array's other
-fifteen latch taps on the core's BLR, HOLD and STB.
+Its length sets the load. It is wiring, so it does not move with the process
+corner as the devices do, which matches the latch routing it stands for. The
+core's read bench now hangs the array's other fifteen latch taps on the
+core's BLR, HOLD and STB.
+
+At fs_cold the detector trips at 55% of VDD, where the first window of the
+ratio bench ended, and HOLD's rise kicked BLR through the sixteen pass pairs
+(-5.76%). The window now ends at 60% of VDD, and the bench prints the time
+from its end to HOLD's rise (0.86 ns at fs_cold, 3.6 to 5.5 ns elsewhere).
+With the plate trimmed to centre the five corners, the ratio bench on the
+extracted leaves gave the errors below (signoff sim, before the whole
+sign-off run).
+
+======  ======  =======  ======  ======  =======
+Corner  tt      ss_cold  ff_hot  sf_hot  fs_cold
+======  ======  =======  ======  ======  =======
+Error   -0.03%  -0.10%   -0.18%  +0.28%  -0.07%
+======  ======  =======  ======  ======  =======

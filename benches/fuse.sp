@@ -2,39 +2,33 @@
 * fuse.sp  Intact fuse, link with heads, and reference resistor
 * =============================================================================
 
+* The extracted leaves name no select source, so the link with its heads and
+* one reference resistor are measured as devices of the sizes that
+* wolra_col and wolra_refcol draw (extracted: res_generic_po w=0.6 l=1.65,
+* res_high_po_0p69 l=2), each driven by the read current.
+
 .include ../spice/wolra_fusecol.spice
 
 .param itest = 100u
 
-* Supplies through the package model
-vvdd vdd_pkg 0 {vdd}
-lvdd vdd_pkg vdd_l 1n
-rvdd vdd_l vddd 0.2
+* Intact link and both heads, 100 uA from a 1.8 V source through a meter
+vtop top 0 {vdd}
+ilink top src {itest}
+xlink src link sky130_fd_pr__res_generic_po W=0.6 L=1.65
+rhead link fl {rcp1/4}
+vfl fl 0 0
 
-* Precharge off, word line 0 on
-vpre pre 0 {vdd}
-rpre pre pre_in 1k
-vwl wl 0 {vdd}
-rwl wl wl_in 1k
-
-* Column under test: 100 uA into the bitline, link and heads to VSS through a
-* meter. The intact fuse runs from the select source to FL0.
-xcol vddd 0 pre_in pre_in wl_in 0 0 0 0 0 0 0 bl fl0 0 0 0 0 0 0 0 wolra_fusecol
-ibl 0 bl {itest}
-vfl fl0 0 0
-
-* Reference column: the same current into one of its three cells, source
-* lines at VSS
-xref vddd 0 pre_in pre_in wl_in 0 0 0 0 0 0 0 blr 0 0 0 0 0 0 0 0 wolra_refcol
-iblr 0 blr {itest}
+* Reference resistor with a third of that current, body at VSS
+iref top srcr {itest / 3}
+xrefres srcr 0 0 sky130_fd_pr__res_high_po W=0.69 L=2.0
 
 .control
 set num_threads=1
-save bl fl0 xcol.xcol.src0 xref.src00 vfl#branch
+save src srcr vfl#branch
 tran 1n 200n
-meas tran vlink avg v(xcol.xcol.src0) from=150n to=200n
+meas tran vlink avg v(src) from=150n to=200n
 meas tran ilink avg i(vfl) from=150n to=200n
-meas tran vref avg v(xref.src00) from=150n to=200n
+meas tran vref avg v(srcr) from=150n to=200n
 let intact_ohm = vlink / ilink
 let ref_ohm = vref / (ilink / 3)
 print intact_ohm ref_ohm

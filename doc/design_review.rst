@@ -13,8 +13,10 @@ with no simulation. Each finding below gives the failing case, its severity,
 the fix that the design carries, and the test or run that covers it with what
 it showed on the first-cut schematic. Figures marked tt come from
 ``signoff sim signoff/wolra.toml BENCH --corner tt`` on the schematic; the
-figures of the other corners come from the whole sign-off run recorded in the
-README. "Not run yet" names the step of the work that runs the case.
+figures of the other corners come from the whole sign-off run of revision
+1637212 on the schematic, unless a row names another run. The rows T9 and T10 cite the whole sign-off run of revision d4ae992
+on the extracted core leaves. "Not run yet" names the step of the work that
+runs the case.
 
 The first review found ten faults, listed in Table 1.
 
@@ -317,15 +319,29 @@ recorded in the README repeats them at every corner.
      - The held differential of a blown column rests on the ratio of BL and
        BLR capacitance, which the layout replaces.
      - high
-     - The ratio is built into the drawn core.
-     - Not run yet: comes with the drawn core.
+     - BLR is drawn as three copies of the data track. Each data column
+       carries dummy taps for its share of BLR's sixteen latch taps and
+       detector, and a metal3 load plate for the latch's input routing that
+       its compact dummy taps lack (note "Reference bitline heavy once
+       extracted"). The reference value was not moved.
+     - Ratio bench, project row bitline_ratio (0.5% at every corner): -0.70%
+       at tt on the schematic, +10.18% on the first extraction, and an absolute error of 0.03 to 0.28% (worst sf_hot)
+       over the five corners in the whole sign-off run. column_mc on the
+       extracted leaves, 40 samples at ss_cold: no error, smallest differential 131.1 mV, 14.1 times the extracted latch's offset sigma of 9.30 mV (goal 5); on the schematic 136.5 mV and 29.5 times (revision 1637212). The planted
+       layout fault (the three BLR tracks strapped at every row) moves the
+       ratio by about +1.75% and is caught by bitline_ratio (faults check of that run: 1.44 to 1.93% over the five corners).
    * - T10
      - A planted fault on a drawn leaf would be simulated from the unchanged
        layout.
      - medium
      - A second circuit fault patches wolra_bias, which stays schematic: the
-       foot of the start-up leg takes ENB in place of EN.
+       foot of the start-up leg takes ENB in place of EN. The drain-side fuse
+       fault now patches the schematic and the layout script of wolra_col
+       together and is built with the layout, so the bench simulates the
+       patched extraction.
      - The bias fault raises the bias current with EN low from 0.03 nA to
        63 uA at tt, so bias_powerdown (10 nA, every corner) catches it. The
-       drain-side fuse fault moves the held differential by only about 6%
-       (column bench) and fails no row, so it stands in the pending list.
+       patched column passes DRC and LVS. In the faults check of that run the drain-side
+       fault lowered the held differential of the column bench at tt from
+       223.0 to 135.0 mV and read every bit correctly, so column_typical did
+       not fail and the fault stands in the pending list.

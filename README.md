@@ -38,55 +38,76 @@ constraints assume. DSTB lasts one CLK cycle a word in both modes.
 
 ## 1 Results
 
-Every figure below comes from the schematic (xschem leaves with junction
-areas and estimated wire loads, no extracted layout), from the whole sign-off
-run `signoff run signoff/wolra.toml` made by .ci/run on a clean clone of
-revision 1637212 (the same sources and benches as this one, before these
-figures were written in), except the sequencer's figures, which come from the gate-level flow
-(routed netlist, kit Liberty). None comes from the model or an extracted
-layout. Corners are those of the specification: tt (1.8 V, 27 C), ss_cold
-(1.62 V, 0 C, high passives), ff_hot (1.98 V, 70 C, low passives), sf_hot
-(1.62 V, 70 C, low passives) and fs_cold (1.62 V, 0 C, high passives).
+The figures below come from the whole sign-off run `signoff run
+signoff/wolra.toml` that .ci/run made on a clean clone of revision d4ae992.
+In that run the five drawn leaves of the core (wolra_col, wolra_refcol,
+wolra_sa, wolra_strobe and wolra_wldrv) were extracted from their Magic
+layouts with their wiring capacitance (parasitics "c") and the bias, the
+precharge driver and the decoupling were simulated from their schematics, so
+the column "From" reads extracted for every bench that holds a drawn leaf.
+The mismatch rows also keep the schematic figures of the run of revision
+1637212. The sequencer's figures come from the gate-level flow (routed
+netlist, kit Liberty), and none comes from the model. signoff labels its
+rows "met on the schematic" whenever any leaf is simulated from a schematic.
+Corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V,
+0 C, high passives), ff_hot (1.98 V, 70 C, low passives), sf_hot (1.62 V,
+70 C, low passives) and fs_cold (1.62 V, 0 C, high passives).
 
-The results are listed below. "Worst" is the worst value over the row's
-corners and its fuse values (5 kohm and 10 Mohm blown fuses where the row sets
-them). The worst intact fuse of every read bench is 300 ohm or more.
+The run ended SIGNOFF FAIL, because the fuse bench probed the select source
+by a name that the extracted column does not have (intact_fuse: "no such
+vector"). The bench now measures the link with its heads and one reference
+resistor as devices of the drawn sizes, and `signoff sim` of it at the five
+corners gave the intact_fuse figures below (revision after d4ae992); the
+whole run was not repeated.
 
-| Row | Figure | Limit | Worst | Where | Status |
-|---|---|---|---|---|---|
-| read_typical | read.errors | 0 bits | 0 | tt | met |
-| read_corners | read.errors | 0 bits | 0 | all five corners | met |
-| fast_latency | read.latency_fast_ns | 60 ns | 7.33 ns | ss_cold | met |
-| quiet_corner | read.quiet_corner_mhz | 10 MHz | 5.63 MHz | ff_hot | met |
-| quiet_corner_stretch | read.quiet_corner_mhz | 5 MHz | 5.63 MHz | ff_hot | missed (stretch) |
-| quiet_energy | read.energy_quiet_pj, analog pins | 30 pJ | 18.1 pJ | tt | met |
-| sequencer_energy | flow.energy_quiet_pj | reported | 12.2 pJ | tt Liberty | measured |
-| quiet_energy_all_pins_pj | goal, analog pins and sequencer | 30 pJ | 30.3 pJ | tt | missed |
-| leakage | leakage.analog_na | 200 nA | 7.4 nA | ff_hot | met |
-| sequencer_leakage | flow.leakage_nw | reported | 2862 nW | fast Liberty | measured |
-| bitline_differential | column_mc.differential_mv, 40 samples | 0 mV | 136.5 mV | ss_cold | met |
-| latch_offset_sigma | latch_mc.offset_mv, 40 samples | reported | 4.63 mV | ss_cold | measured |
-| differential_over_offset_sigma | goal | 5 | 29.5 | ss_cold | met |
-| bias_startup | bias_startup.settle_us | 2 us | 0.72 us | fs_cold | met |
-| intact_fuse | fuse.intact_ohm, link with heads | 300 ohm | 225 ohm | ss_cold | met |
-| flow_route | flow.route_violations | 0 | 0 | flow | met |
-| flow_setup_slow, flow_hold_slow | flow slack, 5% derate | 0 ns | 1.302, 0.799 ns | slow Liberty | met |
-| flow_setup_fast, flow_hold_fast | flow slack, 5% derate | 0 ns | 8.465, 0.207 ns | fast Liberty | met |
-| column_typical (project) | column_mc.errors | 0 bits | 0 | tt | met |
-| uniform_words (project) | uniform.errors, all-intact and all-blown words | 0 bits | 0 | all five corners | met |
-| strobe_order (project) | column_mc.tail_margin_ps | 50 ps | 270 ps | ff_hot | met |
-| bias_powerdown (project) | bias_startup.ileak_na | 10 nA | 0.065 nA | sf_hot | met |
-| quiet_pins (project) | read.quiet_pins_mhz, VDDS and VSS pins | 10 MHz | 5.63 MHz | ff_hot, 5 kohm | met |
-| quiet_bounce (project) | read.quiet_bounce_mv, die-side nodes | 10 mV | 4.31 mV | ff_hot, 10 Mohm | met |
-| core_read (wolra_core.toml) | core_read.errors | 0 bits | 0 on the schematic | all five corners | not measured (no layout) |
+"Worst" is the worst value over the row's corners and its fuse values (5 kohm
+and 10 Mohm blown fuses where the row sets them). The worst intact fuse of
+every read bench is 300 ohm or more.
+
+| Row | Figure | Limit | Worst | Where | From | Status |
+|---|---|---|---|---|---|---|
+| read_typical | read.errors | 0 bits | 0 | tt | extracted | met |
+| read_corners | read.errors | 0 bits | 0 | all five corners | extracted | met |
+| fast_latency | read.latency_fast_ns | 60 ns | 8.54 ns | ss_cold | extracted | met |
+| quiet_corner | read.quiet_corner_mhz | 10 MHz | 5.50 MHz | ff_hot | extracted | met |
+| quiet_corner_stretch | read.quiet_corner_mhz | 5 MHz | 5.50 MHz | ff_hot | extracted | missed (stretch) |
+| quiet_energy | read.energy_quiet_pj, analog pins | 30 pJ | 18.1 pJ | tt | extracted | met |
+| sequencer_energy | flow.energy_quiet_pj | reported | 12.95 pJ | tt Liberty | flow | measured |
+| quiet_energy_all_pins_pj | goal, analog pins and sequencer | 30 pJ | 31.05 pJ | tt | extracted and flow | missed |
+| leakage | leakage.analog_na | 200 nA | 9.03 nA | ff_hot | extracted | met |
+| sequencer_leakage | flow.leakage_nw | reported | 2856 nW | fast Liberty | flow | measured |
+| bitline_differential | column_mc.differential_mv, 40 samples | 0 mV | 131.1 mV (schematic 136.5 mV) | ss_cold | extracted | met |
+| latch_offset_sigma | latch_mc.offset_mv, 40 samples | reported | 9.30 mV (schematic 4.63 mV) | ss_cold | extracted | measured |
+| differential_over_offset_sigma | goal | 5 | 14.1 (schematic 29.5) | ss_cold | extracted | met |
+| bias_startup | bias_startup.settle_us | 2 us | 0.72 us | fs_cold | schematic | met |
+| intact_fuse | fuse.intact_ohm, link with heads | 300 ohm | 225 ohm | ss_cold | drawn sizes, `signoff sim` | met |
+| flow_route | flow.route_violations | 0 | 0 | flow | flow | met |
+| flow_setup_slow, flow_hold_slow | flow slack, 5% derate | 0 ns | 1.213, 0.752 ns | slow Liberty | flow | met |
+| flow_setup_fast, flow_hold_fast | flow slack, 5% derate | 0 ns | 8.494, 0.205 ns | fast Liberty | flow | met |
+| column_typical (project) | column_mc.errors | 0 bits | 0 | tt | extracted | met |
+| uniform_words (project) | uniform.errors, all-intact and all-blown words | 0 bits | 0 | all five corners | extracted | met |
+| strobe_order (project) | column_mc.tail_margin_ps | 50 ps | 307 ps | ff_hot | extracted | met |
+| bias_powerdown (project) | bias_startup.ileak_na | 10 nA | 0.065 nA | sf_hot | schematic | met |
+| quiet_pins (project) | read.quiet_pins_mhz, VDDS and VSS pins | 10 MHz | 5.63 MHz | ss_cold, 5 kohm | extracted | met |
+| quiet_bounce (project) | read.quiet_bounce_mv, die-side nodes | 10 mV | 5.33 mV | ff_hot, 5 kohm | extracted | met |
+| bitline_ratio (project) | ratio.error_abs_pct | 0.5% | 0.28% | sf_hot | extracted | met |
+| core_read (wolra_core.toml) | core_read.errors | 0 bits | 0 | all five corners | extracted | met (SIGNOFF PASS) |
+
+The latch offset sigma doubled on the extracted latch, whose DA and DB
+wiring differ by 19% (4.96 against 4.11 fF); it was not traced further.
 
 The model, the sequencer bench and its reset test are not built yet, and the
 energy goal is missed; each stands in signoff/pending with the planted
-drain-side fuse fault, which no row catches. The sequencer's slow and fast
+drain-side fuse fault, which no row catches. The planted bias fault and the
+planted layout fault (the three BLR tracks strapped at every row, 1.44 to
+1.93% ratio error) were caught in the same run. The sequencer's slow and fast
 Liberty are the kit's ss_n40C_1v60 and ff_100C_1v95, which bracket the
 specification's temperature range.
 
-The benches also print figures that no row judges, listed below.
+The benches also print figures that no row judges. Those below come from
+the schematic run of revision 1637212 and were not read again on the
+extracted leaves, except that the quiet corner of the VSS pin
+(quiet_ground_mhz) read 5.25 to 5.50 MHz over the extracted read runs.
 
 | Figure | tt | Range over the corners |
 |---|---|---|
@@ -114,7 +135,44 @@ read from their raw files, VALID and D[15:0] stay still within 2 ns and an
 output due at that edge (ARM, WL_EN, PRE or DSTB) does switch; the window of
 the leakage run was not read.
 
-## 2 Use
+## 2 Drawn core
+
+The core is one data column, the reference column, one latch with the strobe
+and one word-line driver, each drawn in a short Magic Tcl script in layout/
+with the kit's device generators and hand wiring. BLR is drawn as three
+copies of the data track, and each data column carries dummy taps for its
+share of BLR's sixteen latch taps and detector, plus a metal3 load plate for
+the latch's input routing (doc/failures/bitline-ratio-latch-wiring.rst). The
+latch's input pair is an ABBA common centroid with end dummies, and its
+halves are mirrored. The assembly script places the leaves as in the array
+(below), and its picture, doc/wolra_core_layout.png, is made by `make plot`.
+The assembly itself is not judged by any configuration.
+
+![Assembled core](doc/wolra_core_layout.png)
+
+The leaves are listed below with the figures of `signoff run signoff/wolra_core.toml` in the same CI run, whose last line was SIGNOFF PASS; the sizes are those the scripts draw.
+
+| Leaf | Size (um) | Area (um2) | Wiring (fF) | DRC, LVS |
+|---|---|---|---|---|
+| wolra_col | 5.00 x 75.85 | 386.1 | 99.0 | pass |
+| wolra_refcol | 15.00 x 82.85 | 1244.8 | 125.4 | pass |
+| wolra_sa | 10.0 x 28.1 | 281.0 | 67.5 | pass |
+| wolra_strobe | 19.4 x 16.3 | 316.2 | 59.2 | pass |
+| wolra_wldrv | 25.5 x 10.0 | 255.0 | 58.4 | pass |
+
+signoff/wolra_core.toml judges the core alone with its row core_read, on the
+extracted leaves with the schematic bias and precharge driver and the array's
+other fifteen latch taps on BLR. Its figures are listed below.
+
+| Corner | core_read.errors | Held differential (mV) | Fast latency (ns) |
+|---|---|---|---|
+| tt | 0 | 357.8 | 4.20 |
+| ss_cold | 0 | 391.4 | 5.97 |
+| ff_hot | 0 | 326.5 | 3.08 |
+| sf_hot | 0 | 253.7 | 5.17 |
+| fs_cold | 0 | 329.5 (5 kohm), 399.6 (10 Mohm) | 5.38 |
+
+## 3 Use
 
 The project needs the tools of the `chip` machine (xschem, Magic, ngspice 45 with
 d_cosim, Verilator, Icarus Verilog, Python 3 with NumPy and pytest) and the
@@ -133,15 +191,14 @@ signoff/pending.
 | `signoff sim signoff/wolra.toml BENCH --corner tt` | runs one bench at one corner |
 | `bash .ci/run` | the whole of CI: build, tests, sign-off, open items |
 
-One whole CI run (`bash .ci/run` on a clean clone of revision 1637212, 8
-cores, with nothing else of the project running) took 1461 s of wall time and
-175 minutes of CPU time (173 min 44 s user and 1 min 16 s system, as .ci/run
-prints), within the 30-minute aim. The run before, on a shared machine and
-with the read bench's second pattern saving every node, took 3149 s. One read
-run at tt with 5 kohm fuses takes 7 min 9 s of CPU time, 9 s over the
-7-minute budget of one read run, which stands in signoff/pending.
+The whole CI run on a clean clone of revision d4ae992 (8 cores, with nothing
+else of the project running) took 6442 s of wall time and 771 minutes of CPU time (768 min 36 s user and 2 min 36 s system, as .ci/run prints), against the 30-minute aim, which
+is missed: one read run on the extracted leaves takes about 28 minutes of CPU
+time (7 min 9 s on the schematic at tt), and a column_mc sample about 7. The
+read bench is allowed 60 minutes a run. The last schematic CI run, of revision
+1637212, took 1461 s.
 
-## 3 Layout of the project
+## 4 Layout of the project
 
 | Folder | Contents |
 |---|---|

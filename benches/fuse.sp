@@ -7,11 +7,9 @@
 * wolra_col and wolra_refcol draw (extracted: res_generic_po w=0.6 l=1.65,
 * res_high_po_0p69 l=2), each driven by the read current.
 
-.include ../spice/wolra_fusecol.spice
-
 .param itest = 100u
 
-* Intact link and both heads, 100 uA from a 1.8 V source through a meter
+* Intact link and both heads, 100 uA from the supply through a meter
 vtop top 0 {vdd}
 ilink top src {itest}
 xlink src link sky130_fd_pr__res_generic_po W=0.6 L=1.65

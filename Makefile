@@ -8,9 +8,9 @@ XSCHEM_HOME := $(CURDIR)/build/home
 LEAVES     := wolra_bias wolra_wldrv wolra_predrv wolra_col wolra_refcol wolra_sa wolra_strobe wolra_decap
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist cosim layout check read flow clean
+.PHONY: all netlist cosim layout model check read flow clean
 
-all: netlist cosim layout
+all: netlist cosim layout model
 
 # -----------------------------------------------------------------------------
 # Leaf netlists
@@ -69,6 +69,20 @@ build/cosim/wolra_seq_cosim.so: $(RTL)
 	@rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice -b $(VLNGGEN) $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1
 	@test -s $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Real-number model
+# -----------------------------------------------------------------------------
+# The model bench compiles its own copy in each run folder; this one is for
+# runs by hand (vvp build/model/wolra_model.vvp +vdd=... and so on).
+
+MODEL := model/wolra_morac.sv model/wolra_model.sv
+
+model: build/model/wolra_model.vvp
+
+build/model/wolra_model.vvp: $(MODEL)
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $(MODEL)
 
 # -----------------------------------------------------------------------------
 # Tests and reads

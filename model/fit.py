@@ -14,7 +14,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from wolra_measure import MeasureError, corner_mhz, crossings, energy_pj, level_at, read_raw, vector
+from wolra_measure import MeasureError, corner_mhz, crossings, energy_pj, integrate, level_at, read_raw, vector
 
 QUIET_PERIOD = 500e-9
 FAST_INPUT = 12.5e-9
@@ -307,22 +307,38 @@ def main():
     fast_input = crossings(time, vector(wave, "in"), vdd / 2, True)[0]
     quiet_input = crossings(time, vector(wave, "in"), vdd / 2, True)[1]
 
-    # Load from the charge of the quiet rise
+    # Load from the charge of the quiet rise, which need not be complete
     swing = level_at(time, word_line, QUIET_INPUT_FALL) - level_at(time, word_line, QUIET_INPUT)
-    if swing < 0.9 * vdd:
+    if swing < 0.5 * vdd:
         raise MeasureError(f"the quiet word line rose by {swing:.3f} V only")
     inside = (time >= QUIET_INPUT) & (time <= QUIET_INPUT_FALL)
-    charge = np.trapezoid(supply[inside], time[inside]) if hasattr(np, "trapezoid") else np.trapz(supply[inside], time[inside])
-    load = charge / swing
+    load = integrate(supply[inside], time[inside]) / swing
 
     # Transistor figures of the quiet word
     word_start = [t for t in crossings(time, vector(wave, "pre"), vdd / 2, False) if t > QUIET_START - 5e-9][0]
     transistor_corner = corner_mhz(time, supply, word_start, QUIET_PERIOD)
     vss = vector(wave, "vss")
     transistor_energy = energy_pj(time, [(vector(wave, "vddd") - vss, supply)], word_start, QUIET_PERIOD)
+    quiet_end = [t for t in crossings(time, vector(wave, "in"), vdd / 2, False) if t > quiet_input][0]
+    word_line_end = 100 * level_at(time, word_line, quiet_end) / vdd
     rise = crossings(time, word_line, 0.9 * vdd, True)
-    transistor_fast = rise[rise > fast_input][0] - fast_input
-    transistor_quiet = rise[rise > quiet_input][0] - quiet_input
+    full = crossings(time, word_line, 0.99 * vdd, True)
+    transistor = {"latency_fast_ns": (rise[rise > fast_input][0] - fast_input) * 1e9}
+    during = (time > quiet_input + 3e-9) & (time < quiet_end)
+    peak = int(np.argmax(supply[during]))
+    transistor["t_psl_quiet_ns"] = (time[during][peak] - quiet_start) * 1e9
+    transistor["i_p_quiet_ua"] = supply[during][peak] * 1e6
+
+    # A quiet word line that is not up when its input falls has no 90% or 99%
+    # time; transistor_wl_end_pct still judges it.
+    for name, level, edges, origin in (("latency_quiet_ns", 90, rise, quiet_input),
+                                       ("t_tw_quiet_ns", 99, full, quiet_start)):
+        inside_word = edges[(edges > quiet_input) & (edges < quiet_end)]
+        if len(inside_word):
+            transistor[name] = (inside_word[0] - origin) * 1e9
+        else:
+            print(f"the quiet word line is below {level}% of VDD when its input falls, "
+                  f"so transistor_{name} is not printed", file=sys.stderr)
 
     parameters = {
         "vdd": vdd,
@@ -335,8 +351,9 @@ def main():
         "qg_quiet": gate_charge["quiet"], "qg_fast": gate_charge["fast"],
     }
     model = run_model(folder, parameters)
-    for name in ("corner_quiet_mhz", "corner_rule_quiet_mhz", "corner_pulse_quiet_mhz", "corner_rule_fast_mhz", "latency_quiet_ns",
-                 "latency_fast_ns", "energy_quiet_pj", "energy_fast_pj"):
+    for name in ("corner_quiet_mhz", "corner_rule_quiet_mhz", "corner_pulse_quiet_mhz", "corner_rule_fast_mhz",
+                 "latency_fast_ns", "latency_quiet_ns", "t_psl_quiet_ns", "t_tw_quiet_ns", "i_p_quiet_ua",
+                 "energy_quiet_pj", "energy_fast_pj"):
         if name not in model:
             raise MeasureError(f"the model printed no {name}")
 
@@ -362,8 +379,11 @@ def main():
         print(f"corner_{name}_error_pct = {error:.3f}")
     print(f"latency_fast_ns = {model['latency_fast_ns']:.3f}")
     print(f"latency_quiet_ns = {model['latency_quiet_ns']:.3f}")
-    print(f"transistor_latency_fast_ns = {transistor_fast * 1e9:.3f}")
-    print(f"transistor_latency_quiet_ns = {transistor_quiet * 1e9:.3f}")
+    for name in ("t_psl_quiet_ns", "t_tw_quiet_ns", "i_p_quiet_ua"):
+        print(f"{name} = {model[name]:.4f}")
+    for name, value in transistor.items():
+        print(f"transistor_{name} = {value:.4f}")
+    print(f"transistor_wl_end_pct = {word_line_end:.3f}")
     print(f"energy_quiet_pj = {model['energy_quiet_pj']:.4f}")
     print(f"energy_fast_pj = {model['energy_fast_pj']:.4f}")
     print(f"transistor_energy_quiet_pj = {transistor_energy:.4f}")

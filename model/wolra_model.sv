@@ -31,16 +31,18 @@ module wolra_model;
   // Parameters
   // ---------------------------------------------------------------------------
   // Every parameter must be given as a plain number; a missing or garbled one
-  // ends the run with an error, so the fit can never run on a default.
+  // ends the run with an error, so the fit can never run on a default. Only
+  // the ramp delays may be negative, since a fast ramp's extrapolated start
+  // can lead the input's 50% point.
 
-  function automatic real parameter_value(input string name, input bit may_be_zero);
+  function automatic real parameter_value(input string name, input bit may_be_zero, input bit signed_value = 0);
     string text, rest;
     real value;
     int count;
     if (!$value$plusargs({name, "=%s"}, text)) $fatal(1, "missing parameter +%s=", name);
     count = $sscanf(text, "%f%s", value, rest);
     if (count != 1) $fatal(1, "garbled parameter +%s=%s", name, text);
-    if (value < 0.0 || (value == 0.0 && !may_be_zero) || value != value)
+    if ((value < 0.0 && !signed_value) || (value == 0.0 && !may_be_zero) || value != value)
       $fatal(1, "parameter +%s=%s out of range", name, text);
     return value;
   endfunction
@@ -48,14 +50,16 @@ module wolra_model;
   // ---------------------------------------------------------------------------
   // One word
   // ---------------------------------------------------------------------------
-  // The word line integrates the MORAC current of its pull-up into C_L; the
-  // latency runs from the input edge to the word line at 90% of VDD. The
-  // pull-up's gate charge is drawn from VDDD at once when the input falls.
+  // The MORAC pulse is scaled so that it brings C_L exactly to VDD, because
+  // its own area falls short of C_L VDD where the tail is long, and the word
+  // line follows its charge. The latency runs from the input edge to the
+  // word line at 90% of VDD. The pull-up's gate charge is drawn from VDDD at
+  // once when the input falls.
 
   task automatic read_word(input string mode, input real k_p, input real v_tp, input real fall,
                            input real delay, input real gate_charge, input real period, input real input_at,
                            input real input_fall_at);
-    real p, s_f, t_on, t_sat, t_end, peak, charge, drawn, now, latency, rule, pulse, corner;
+    real p, s_f, t_on, t_sat, t_end, peak, scale, charge, drawn, now, latency, rule, pulse, corner;
     bit  recharged;
     p       = -v_tp / vdd;
     s_f     = -1.0 / fall;
@@ -63,6 +67,7 @@ module wolra_model;
     t_sat   = t_psl(k_p, vdd, p, s_f, cl);
     t_end   = t_tw(k_p, vdd, p, s_f, cl);
     peak    = I_p(k_p, vdd, p, s_f, cl);
+    scale   = cl * vdd / q_morac(t_on, t_sat, t_end, peak);
     charge    = 0.0;
     drawn     = 0.0;
     latency   = -1.0;
@@ -72,7 +77,7 @@ module wolra_model;
 
     for (int step = 0; step * STEP_PS * 1e-12 < period; step++) begin
       now = step * STEP_PS * 1e-12;
-      supply_current = i_morac(now - input_at - delay, t_on, t_sat, t_end, peak);
+      supply_current = scale * i_morac(now - input_at - delay, t_on, t_sat, t_end, peak);
       charge += supply_current * STEP_PS * 1e-12;
       word_line = charge / cl > vdd ? vdd : charge / cl;
       if (!recharged && now >= input_fall_at) begin
@@ -87,13 +92,14 @@ module wolra_model;
 
     rule   = f_prc(a_l(t_on, t_sat), a_r(t_sat, t_end));
     pulse  = window_corner(input_at + delay, period, t_on, t_sat, t_end, peak, input_fall_at, 0.0, SPECTRUM_TOP);
-    corner = window_corner(input_at + delay, period, t_on, t_sat, t_end, peak, input_fall_at, gate_charge,
+    corner = window_corner(input_at + delay, period, t_on, t_sat, t_end, scale * peak, input_fall_at, gate_charge,
                            SPECTRUM_TOP);
     $display("case_%s = %0d", mode, case_a(k_p, vdd, p, s_f, cl) ? 1 : 2);
     $display("t_pon_%s_ns = %.4f", mode, t_on * 1e9);
     $display("t_psl_%s_ns = %.4f", mode, t_sat * 1e9);
     $display("t_tw_%s_ns = %.4f", mode, t_end * 1e9);
     $display("i_p_%s_ua = %.4f", mode, peak * 1e6);
+    $display("pulse_scale_%s = %.4f", mode, scale);
     $display("corner_rule_%s_mhz = %.4f", mode, rule / 1e6);
     $display("corner_pulse_%s_mhz = %.4f", mode, pulse / 1e6);
     $display("corner_%s_mhz = %.4f", mode, corner / 1e6);
@@ -110,8 +116,8 @@ module wolra_model;
     cl          = parameter_value("cl", 0);
     tf_quiet    = parameter_value("tf_quiet", 0);
     tf_fast     = parameter_value("tf_fast", 0);
-    delay_quiet = parameter_value("delay_quiet", 1);
-    delay_fast  = parameter_value("delay_fast", 1);
+    delay_quiet = parameter_value("delay_quiet", 1, 1);
+    delay_fast  = parameter_value("delay_fast", 1, 1);
     qg_quiet    = parameter_value("qg_quiet", 1);
     qg_fast     = parameter_value("qg_fast", 1);
     if (vtp_quiet >= vdd || vtp_fast >= vdd) $fatal(1, "a threshold at or above VDD never turns on");

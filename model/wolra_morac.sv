@@ -145,6 +145,13 @@ package wolra_morac;
     return i_p_at * (1.0 + $cos(a_r(t_psl_at, t_tw_at) * (t - t_psl_at))) / 2.0;
   endfunction
 
+  // Charge of the pulse, eqs 13 and 15 integrated over their regions
+  function automatic real q_morac(input real t_pon_at, input real t_psl_at, input real t_tw_at, input real i_p_at);
+    real rate;
+    rate = a_r(t_psl_at, t_tw_at);
+    return i_p_at * ((t_tw_at - t_pon_at) / 2.0 + $sin(rate * (t_tw_at - t_psl_at)) / (2.0 * rate));
+  endfunction
+
   // ---------------------------------------------------------------------------
   // Spectrum
   // ---------------------------------------------------------------------------

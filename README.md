@@ -96,11 +96,17 @@ every read bench is 300 ohm or more.
 The latch offset sigma doubled on the extracted latch, whose DA and DB
 wiring differ by 19% (4.96 against 4.11 fF); it was not traced further.
 
-The model, the sequencer bench and its reset test are not built yet, and the
-energy goal is missed; each stands in signoff/pending with the planted
-drain-side fuse fault, which no row catches. The planted bias fault and the
-planted layout fault (the three BLR tracks strapped at every row, 1.44 to
-1.93% ratio error) were caught in the same run. The sequencer's slow and fast
+The sequencer bench and its reset test are not built yet, and the energy
+goal is missed; each stands in signoff/pending with the planted drain-side
+fuse fault, which no row catches. The real-number model is built
+(doc/model.rst) but misses its agreement row at tt, 38.6% against 20%, after
+three recorded attempts, so model_agreement also stands in signoff/pending.
+The model bench and its project row quiet_word_line were run with `signoff
+sim` only, after the whole run above. The planted start-up fault of the bias
+and the planted layout fault (the three BLR tracks strapped at every row, 1.44
+to 1.93% ratio error) were caught in that run. The fault planted for the
+model (the bias's VBN diode drawn at W=4) was run by hand on a patched copy
+only, where quiet_word_line read 77.4% at ss_cold against its 90%. The sequencer's slow and fast
 Liberty are the kit's ss_n40C_1v60 and ff_100C_1v95, which bracket the
 specification's temperature range.
 
@@ -184,7 +190,8 @@ signoff/pending.
 |---|---|
 | `make` | netlists the leaves from xschem, draws the five core leaves and the assembled core in Magic (build/layout/), and builds the sequencer for d_cosim |
 | `make plot` | draws doc/wolra_core_layout.png from the assembled core with KLayout |
-| `make check` | runs the tests of the measurements and the sequencer |
+| `make check` | runs the tests of the measurements, the model and the sequencer |
+| `make model` | compiles the real-number model for Icarus into build/model/ |
 | `make read` | reads all eight words at tt in both modes, both patterns, and prints the words, energy, latency and corner |
 | `make flow` | takes the sequencer through the stock OpenROAD flow and prints its slack, violations, energy and leakage |
 | `make crossings` | runs the block benches at the crossings of the ranges, outside CI (doc/crossings.rst) |
@@ -206,9 +213,10 @@ read bench is allowed 60 minutes a run. The last schematic CI run, of revision
 | layout/ | Magic Tcl scripts of the five drawn leaves and the core assembly, and the plot script |
 | spice/ | wolra_array, wolra_top and wolra_core, hand-written SPICE |
 | rtl/ | wolra_seq.sv, its kit-cell wrappers and clock gate, and the d_cosim wrapper |
+| model/ | the MORAC relations and the real-number model in SystemVerilog, and the script of the model bench |
 | flow/ | the sequencer's stock-flow configuration, constraints and analysis script |
 | crossings/ | the configuration of the crossing runs |
 | benches/ | ngspice decks, the read bench's post script and its measurements |
 | signoff/ | wolra.toml, wolra_core.toml, the locked limits and the list of open items |
-| doc/ | design review, crossing runs, notes on design failures and the plot of the core |
+| doc/ | design review, crossing runs, the model, notes on design failures and the plot of the core |
 | tests/ | measurement and sequencer tests, cases/, faults/ |

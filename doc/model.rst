@@ -57,8 +57,8 @@ check every relation against a numerical integration of that device.
      - eq 8 as printed omits t_f
    * - v_of
      - eq 11 in real form with erf
-     - as printed, eq 11 puts v_opsl where 1 - v_opsl belongs and gives the
-       erf term the wrong sign
+     - as printed, eq 11 puts v_opsl where 1 - v_opsl belongs, and its erf
+       term matches the solution of eq 5 for neither sign of s_f
    * - t_tw (case B)
      - eq 10
      -
@@ -149,8 +149,8 @@ schematic bias and precharge driver.
      - 9.17
      -
    * - t_psl from the gate ramp's start (ns)
-     - 67.5
-     - 62.2 (peak current)
+     - 67.6
+     - 62.4 (peak current)
    * - t_tw from the gate ramp's start (ns)
      - 118.6
      - 117.2
@@ -158,18 +158,18 @@ schematic bias and precharge driver.
      - 21.9
      - 21.2
    * - Latency to 90% of VDD, quiet (ns)
-     - 99.9
-     - 93.6
+     - 100.1
+     - 93.8
    * - Latency to 90% of VDD, fast (ns)
      - 5.62
-     - 4.70
+     - 4.69
    * - Energy of the quiet word, VDDD (pJ)
      - 2.00
      - 2.07
 
 The fitted parameters of the same run were K_p = 63.7 uA/V2 and
 a threshold magnitude of 0.971 V for the quiet pull-up, 1149 uA/V2 and 0.782 V for the fast
-one, C_L = 597 fF, t_f = 48.5 ns (quiet) and 4.22 ns (fast), and gate charges
+one, C_L = 597 fF, t_f = 48.6 ns (quiet) and 4.22 ns (fast), and gate charges
 of 35.3 fC (quiet) and 16.0 fC (fast).
 
 The same bench was run once at each of the other corners
@@ -212,7 +212,7 @@ quiet_word_line is the project row of section 7.
      - 99.2%
    * - fs_cold
      - 6.13
-     - 8.78
+     - 8.79
      - 5.38
      - 14.0%
      - 99.4%
@@ -220,16 +220,18 @@ quiet_word_line is the project row of section 7.
 5 Agreement
 -----------
 
-The specification holds the model's quiet corner to 20% of the transistors'
-at tt (row model_agreement). It is missed by 38.6%, although the fitted pulse
-matches the transistor pulse within 9% in every time and within 3% in peak
+The specification holds the model's quiet corner to 20% of the transistors' at
+tt (row model_agreement). It is missed by 38.6%, although the fitted pulse
+matches the transistor pulse within 9% in t_psl and t_tw and within 4% in peak
 current. The corner of a mean-removed word lies on a ripple that stays within
-0.5 dB of the -3 dB line from 5.5 to 7.6 MHz. The VDDD pin carries about
-110 fC at the input edges besides the 1036 fC of the pulse, and the model
-carries only the 35 fC gate charge of the pull-up. The transistor current cut
-to its pulse alone gives 7.63 MHz, as the model does. The three attempts are
-recorded in the note "Model quiet corner against the transistors", and the row
-stands in signoff/pending.
+0.7 dB of the -3 dB line from 5.5 to 7.6 MHz. The VDDD pin carries about 110
+fC at the input edges besides the 1036 fC of the pulse, and the model carries
+only the 35 fC gate charge of the pull-up. The transistor current cut to its
+pulse alone gives 7.63 MHz, as the model does. At ss_cold, sf_hot and fs_cold
+the model's t_psl comes 19 to 43% later than the transistors' peak (92.8
+against 73.0 ns at ss_cold), which was not traced further. The three attempts
+are recorded in the note "Model quiet corner against the transistors", and the
+row stands in signoff/pending.
 
 6 Tests
 -------
@@ -263,25 +265,25 @@ gives the figures that moved, beside those of the unpatched project.
      - ss_cold
      - ss_cold, fault
    * - tf_quiet_ns
-     - 48.5
+     - 48.6
      - 91.6
-     - 50.3
-     - 97.3
+     - 50.4
+     - 97.4
    * - corner_mhz (model)
      - 7.63
      - 6.00
      - 5.88
-     - 5.63
+     - 5.50
    * - latency_quiet_ns (model)
-     - 99.9
-     - 137.3
-     - 129.5
-     - 169.3
+     - 100.1
+     - 137.5
+     - 129.7
+     - 169.5
    * - transistor_wl_end_pct
      - 99.9
      - 97.6
      - 98.3
-     - 77.4
+     - 77.1
 
 The row fails at ss_cold and holds at tt. With the fault the model's quiet
 corner agrees with the transistors' within 4.3% at tt (6.00 against

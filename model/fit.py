@@ -113,7 +113,7 @@ echo "gate_charge = $&gate_charge"
 """
 
 
-def fuse_lines(vdd):
+def fuse_lines():
     """Checkerboard fuses of every row to its source line, and the lines to VSS."""
     lines = []
     for column in range(COLUMNS):
@@ -131,13 +131,13 @@ def word_deck(header, netlist, vdd):
     columns = "\n".join(f"xcol{column} vddp vss pre_bf pre_bq wl0 {others} bl{column} "
                         + " ".join(f"fl{column}_{row}" for row in range(ROWS)) + " wolra_col"
                         for column in range(COLUMNS))
-    idle = "\n".join(f"cwl{row} wl{row} vss 1f" for row in range(1, ROWS))
+    idle = "\n".join(f"cwl{row} wl{row} vss 1f\nrwl{row} wl{row} vss 1k" for row in range(1, ROWS))
     return f"""word-line driver, one fast and one quiet word
 .include {header}
 .include {netlist}
 
-* Supplies through the package model; the columns and the precharge driver
-* have their own pin so that VDDD carries the word-line driver alone.
+* Supplies through the package model. The columns and the precharge driver
+* have a pin of their own, which leaves VDDD to the word-line driver.
 vvddd vddd_pkg 0 {vdd}
 lvddd vddd_pkg vddd_l 1n
 rvddd vddd_l vddd 0.2
@@ -160,8 +160,6 @@ vin in_s 0 pwl(0 0 12.5n 0 13.5n {vdd} 62.5n {vdd} 63.5n 0 150n 0 151n {vdd} 300
 rin in_s in 1k
 vpre pre_s 0 pwl(0 {vdd} 2n {vdd} 3n 0 75n 0 76n {vdd} 100n {vdd} 101n 0 350n 0 351n {vdd})
 rpre pre_s pre 1k
-vidle idle_s 0 0
-ridle idle_s idle 1k
 
 xbias vdda vss en vbn vbp wolra_bias
 .nodeset v(vbn)=0.7 v(vbp)=0.9
@@ -169,10 +167,11 @@ xbias vdda vss en vbn vbp wolra_bias
 xdrv vddd vss en in quiet vbn vbp wl0 wolra_wldrv
 xpre vddp vss en pre quiet vbn vbp pre_bf pre_bq wolra_predrv
 
-* Word-line load: the columns and the reference column, the other rows idle
+* Word-line load: the columns and the reference column. The other word
+* lines are held at VSS through 1 kohm, as their idle drivers would hold them.
 {columns}
 xref vddp vss pre_bf pre_bq wl0 {others} blr sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 wolra_refcol
-{fuse_lines(vdd)}
+{fuse_lines()}
 cwl0 wl0 vss 1f
 {idle}
 

@@ -30,10 +30,9 @@ module wolra_model;
   // ---------------------------------------------------------------------------
   // Parameters
   // ---------------------------------------------------------------------------
-  // Every parameter must be given as a plain number; a missing or garbled one
-  // ends the run with an error, so the fit can never run on a default. Only
-  // the ramp delays may be negative, since a fast ramp's extrapolated start
-  // can lead the input's 50% point.
+  // A missing or garbled parameter ends the run with an error, to keep the
+  // fit from ever running on a default. Only the ramp delays may be negative,
+  // since a fast ramp's extrapolated start can lead the input's 50% point.
 
   function automatic real parameter_value(input string name, input bit may_be_zero, input bit signed_value = 0);
     string text, rest;
@@ -50,11 +49,10 @@ module wolra_model;
   // ---------------------------------------------------------------------------
   // One word
   // ---------------------------------------------------------------------------
-  // The MORAC pulse is scaled so that it brings C_L exactly to VDD, because
-  // its own area falls short of C_L VDD where the tail is long, and the word
-  // line follows its charge. The latency runs from the input edge to the
-  // word line at 90% of VDD. The pull-up's gate charge is drawn from VDDD at
-  // once when the input falls.
+  // The MORAC pulse is scaled to bring C_L exactly to VDD, because its own
+  // area differs from C_L VDD and stayed under 90% of it at ss_cold and
+  // sf_hot. The pull-up's gate charge is drawn from VDDD at once when the
+  // input falls.
 
   task automatic read_word(input string mode, input real k_p, input real v_tp, input real fall,
                            input real delay, input real gate_charge, input real period, input real input_at,
@@ -68,6 +66,7 @@ module wolra_model;
     t_end   = t_tw(k_p, vdd, p, s_f, cl);
     peak    = I_p(k_p, vdd, p, s_f, cl);
     scale   = cl * vdd / q_morac(t_on, t_sat, t_end, peak);
+
     charge    = 0.0;
     drawn     = 0.0;
     latency   = -1.0;

@@ -8,9 +8,9 @@
 
 package wolra_morac;
 
-  localparam real PI     = 3.14159265358979;
-  localparam real TAIL   = 0.01;
-  localparam int  STEPS  = 60;
+  localparam real PI    = 3.14159265358979;
+  localparam real TAIL  = 0.01;
+  localparam int  STEPS = 60;
 
   // ---------------------------------------------------------------------------
   // Error function
@@ -79,9 +79,10 @@ package wolra_morac;
     return t_f(s_f) + (v_opsl(k_p, v_dd, s_f, c_l) + p) / s_f;
   endfunction
 
-  // eq 11 in real form. The printed form puts v_opsl where the overdrive
-  // 1 - v_opsl at t_psl belongs and gives the erf term the sign of a rising
-  // ramp. Below, b = K_p V_DD t_f / C_L and u is the overdrive V_SG/V_DD + p.
+  // eq 11 in real form, the solution of eq 5 under the ramping gate. As
+  // printed, eq 11 takes v_opsl where the overdrive 1 - v_opsl at t_psl
+  // belongs, and its erf term matches this solution for neither sign of s_f.
+  // Below, b = K_p V_DD t_f / C_L and u is the overdrive V_SG/V_DD + p.
   function automatic real v_of(input real k_p, input real v_dd, input real p, input real s_f, input real c_l);
     real b, scale, u_0, u_f, growth, area;
     b      = -k_p * v_dd / (s_f * c_l);
@@ -157,8 +158,8 @@ package wolra_morac;
   // ---------------------------------------------------------------------------
   // eqs 18 to 20 write each side of the pulse as a window carrying the
   // cosine's three exponentials. Here each side keeps its own rate (a_l or
-  // a_r) and its own place in time; as printed, eq 18 shifts both sides by
-  // pi/t_ml and eqs 19 and 20 drop the sides' delays.
+  // a_r) and its own place in time. As printed, eq 18 shifts both sides by
+  // pi/t_ml, and eqs 19 and 20 place both windows at time zero.
 
   // Real and imaginary parts of the integral of exp(j d t) over [t_0, t_1]
   function automatic real window_re(input real d, input real t_0, input real t_1);
@@ -175,17 +176,17 @@ package wolra_morac;
   // real part for part 0 and imaginary part for part 1
   function automatic real side(input bit part, input real omega, input real a, input real centre,
                                input real t_0, input real t_1, input real i_p_at);
-    real c, s, flat, up, up_other, down, down_other;
+    real c, s, flat, up, down;
     c = $cos(a * centre);
     s = $sin(a * centre);
     if (!part) begin
-      flat       = window_re(-omega, t_0, t_1);
-      up         = window_re(a - omega, t_0, t_1) * c + window_im(a - omega, t_0, t_1) * s;
-      down       = window_re(-a - omega, t_0, t_1) * c - window_im(-a - omega, t_0, t_1) * s;
+      flat = window_re(-omega, t_0, t_1);
+      up   = window_re(a - omega, t_0, t_1) * c + window_im(a - omega, t_0, t_1) * s;
+      down = window_re(-a - omega, t_0, t_1) * c - window_im(-a - omega, t_0, t_1) * s;
     end else begin
-      flat       = window_im(-omega, t_0, t_1);
-      up         = window_im(a - omega, t_0, t_1) * c - window_re(a - omega, t_0, t_1) * s;
-      down       = window_im(-a - omega, t_0, t_1) * c + window_re(-a - omega, t_0, t_1) * s;
+      flat = window_im(-omega, t_0, t_1);
+      up   = window_im(a - omega, t_0, t_1) * c - window_re(a - omega, t_0, t_1) * s;
+      down = window_im(-a - omega, t_0, t_1) * c + window_re(-a - omega, t_0, t_1) * s;
     end
     return i_p_at / 2.0 * (flat + up / 2.0 + down / 2.0);
   endfunction

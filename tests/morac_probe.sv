@@ -28,6 +28,7 @@ module morac_probe;
     $display("a_r = %.9e", a_r(sat, tail));
     $display("f_prc = %.9e", f_prc(a_l(on, sat), a_r(sat, tail)));
     $display("f_prc_swapped = %.9e", f_prc(a_r(sat, tail), a_l(on, sat)));
+    $display("q_morac = %.9e", q_morac(on, sat, tail, I_p(k_p, v_dd, p, s_f, c_l)));
     $display("corner = %.9e", window_corner(50e-9, 500e-9, on, sat, tail, I_p(k_p, v_dd, p, s_f, c_l),
                                             200e-9, 0.0, 200e6));
     for (int index = -4; index <= 12; index++) begin

@@ -185,6 +185,8 @@ def test_window_corner_matches_measurement(binaries, name):
                               + falling * (1 + np.cos(model["a_r"] * (local - model["t_psl"])))) / 2
     measured = corner_mhz(time, current, 0.0, 500e-9)
     assert model["corner"] / 1e6 == pytest.approx(measured, abs=0.126)
+    assert model["q_morac"] == pytest.approx(np.trapezoid(current, time) if hasattr(np, "trapezoid")
+                                             else np.trapz(current, time), rel=0.002)
 
 
 # -----------------------------------------------------------------------------

@@ -23,7 +23,7 @@ point of the word line).
 =====================  =========  ===========
 Figure                 Model      Transistors
 =====================  =========  ===========
-t_psl (ns)             67.5       62.2
+t_psl (ns)             67.6       62.4
 t_tw (ns)              118.6      117.2
 I_p (uA)               21.9       21.2
 =====================  =========  ===========
@@ -34,8 +34,8 @@ I_p (uA)               21.9       21.2
 The quiet corner is the highest frequency within 3 dB of the largest
 magnitude, after the mean over the 500 ns word is removed. Removing the mean
 leaves a ripple of 2 MHz period (one over the word) on the pulse's spectrum,
-and from 5.5 to 7.6 MHz the transistor spectrum stays within 0.5 dB of the
--3 dB line (-2.88 dB at 5.50 MHz, -3.36 dB at 5.75 MHz, -3.10 dB at 7.0 MHz).
+and from 5.5 to 7.6 MHz the transistor spectrum stays within 0.7 dB of the
+-3 dB line (-2.88 dB at 5.50 MHz, -3.36 dB at 5.75 MHz, -3.11 dB at 7.0 MHz).
 The highest crossing therefore jumps between ripple lobes for a change of a
 few tenths of a dB.
 
@@ -44,6 +44,10 @@ rising input edge and 73 fC around the falling one, drawn by the input stages
 and the output gates (not separated further). With the pulse alone, the
 same definition gives 7.63 MHz on the transistor current. These charges were
 read from the tt run's raw file with a short script outside CI.
+
+At the other four corners the same bench gives errors of 3.2 to 15.0% (the
+row holds at tt only), and with the planted VBN diode fault it gives 4.3% at
+tt, so the figure moves by tens of percent with small changes of the pulse.
 
 3 Attempts
 ----------

@@ -32,7 +32,8 @@ read.energy_quiet_pj.
 The relations are listed below with the paper's numbering. p = V_tp/V_DD is
 negative and s_f = -1/t_f, as in the paper. Where the printed form is wrong
 the model uses the solution of eq 5 for the square-law device, and the tests
-check every relation against a numerical integration of that device.
+check the relations of Section II.A against a numerical integration of that
+device.
 
 .. list-table:: Table 1. MORAC relations
    :header-rows: 1
@@ -241,7 +242,8 @@ tests/test_model.py runs the relations through Icarus with a small probe
 to 2% of a fixed-step integration of the square-law inverter, for a case A
 ramp, a case B ramp and the quiet word line of the tt fit, and v_opsl and
 v_of in case B. It also checks erf against the library, the window corner
-against corner_mhz on the sampled pulse, the fit's line and ramp
+and the pulse's charge against corner_mhz and an integral of the sampled
+pulse, the fit's line and ramp
 measurements on known signals, and that a missing or garbled parameter makes
 the model run fail. ``make check`` runs them in a few seconds.
 

@@ -287,7 +287,11 @@ gives the figures that moved, beside those of the unpatched project.
      - 98.3
      - 77.1
 
-The row fails at ss_cold and holds at tt. With the fault the model's quiet
-corner agrees with the transistors' within 4.3% at tt (6.00 against
-5.75 MHz), which shows again how far the measured figure moves with the
-pulse's shape.
+The row fails at ss_cold and holds at tt. signoff's own fault check, run on
+this fault alone from a temporary copy of the configuration without the other
+faults, read 97.6% at tt, 77.1% at ss_cold, 99.8% at ff_hot, 96.2% at sf_hot
+and 84.1% at fs_cold, so the row fails at both cold corners. Its run on the
+clean copy, which also starts the read benches, was stopped before it ended.
+With the fault the model's quiet corner agrees with the transistors' within
+4.3% at tt (6.00 against 5.75 MHz), which shows again how far the measured
+figure moves with the pulse's shape.

@@ -105,8 +105,9 @@ The model bench and its project row quiet_word_line were run with `signoff
 sim` only, after the whole run above. The planted start-up fault of the bias
 and the planted layout fault (the three BLR tracks strapped at every row, 1.44
 to 1.93% ratio error) were caught in that run. The fault planted for the
-model (the bias's VBN diode drawn at W=4) was run by hand on a patched copy
-only, where quiet_word_line read 77.1% at ss_cold against its 90%. The sequencer's slow and fast
+model (the bias's VBN diode drawn at W=4) was run outside the whole run only,
+where quiet_word_line read 77.1% at ss_cold and 84.1% at fs_cold against its
+90% (doc/model.rst). The sequencer's slow and fast
 Liberty are the kit's ss_n40C_1v60 and ff_100C_1v95, which bracket the
 specification's temperature range.
 

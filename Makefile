@@ -8,7 +8,7 @@ XSCHEM_HOME := $(CURDIR)/build/home
 LEAVES     := wolra_bias wolra_wldrv wolra_predrv wolra_col wolra_refcol wolra_sa wolra_strobe wolra_decap
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist cosim layout check read flow clean
+.PHONY: all netlist cosim layout check read flow seq-bench seq-reset clean
 
 all: netlist cosim layout
 
@@ -76,6 +76,13 @@ build/cosim/wolra_seq_cosim.so: $(RTL)
 
 check:
 	python3 -m pytest -q tests
+
+# Sequencer bench around the array model and reset test, in Icarus
+seq-bench:
+	tests/seq/run.sh seq_bench
+
+seq-reset:
+	tests/seq/run.sh seq_reset
 
 read: all
 	signoff sim signoff/wolra.toml read --corner tt

@@ -34,7 +34,7 @@ set filetype=binary
 set keep = ( i(vvddd) i(vvdds) i(vvdda) i(vvss) vddd vdds vdda vss pre quiet arm
 + wl_en0 wl_en1 wl_en2 wl_en3 wl_en4 wl_en5 wl_en6 wl_en7 dout0 dout1 dout2
 + dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13
-+ dout14 dout15 dstb waddr0 waddr1 waddr2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10
++ dout14 dout15 dstb waddr0 waddr1 waddr2 rderr d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10
 + d11 d12 d13 d14 d15 valid xtop.xarray.bl0 xtop.xarray.bl1 xtop.xarray.bl2
 + xtop.xarray.bl3 xtop.xarray.bl4 xtop.xarray.bl5 xtop.xarray.bl6
 + xtop.xarray.bl7 xtop.xarray.bl8 xtop.xarray.bl9 xtop.xarray.bl10

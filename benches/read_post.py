@@ -41,6 +41,8 @@ def analyse(path, pattern, vdd):
         mode = "quiet" if level_at(time, quiet, edge) > half else "fast"
         received.setdefault((mode, address), value)
         result["words"].append((mode, address, value, edge))
+    # A word reported unread has no strobe, so count_errors counts its bits
+    result["reports"] = len(crossings(time, vector(wave, "rderr"), half, True))
     expected = {(mode, row): (expected_word(pattern, row), COLUMNS) for mode in ("fast", "quiet") for row in range(ROWS)}
     result["errors_fast"] = count_errors({k: v for k, v in expected.items() if k[0] == "fast"}, received)
     result["errors_quiet"] = count_errors({k: v for k, v in expected.items() if k[0] == "quiet"}, received)
@@ -95,6 +97,7 @@ def main():
     print(f"errors = {sum(r['errors_fast'] + r['errors_quiet'] for r in results)}")
     print(f"errors_fast = {sum(r['errors_fast'] for r in results)}")
     print(f"errors_quiet = {sum(r['errors_quiet'] for r in results)}")
+    print(f"unread_reports = {sum(r['reports'] for r in results)}")
     latency = [value for r in results for value in r["latency"]]
     print(f"latency_fast_ns = {worst(latency) * 1e9 if latency and not any(map(math.isnan, latency)) else math.nan:.4f}")
     print(f"wl_to_dstb_ns = {worst(d for r in results for d in r['wl_to_dstb']) * 1e9:.4f}")

@@ -28,9 +28,11 @@ abridge_in [rst en_in quiet_in start valid d15 d14 d13 d12 d11 d10 d9 d8
 + to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
 
-* One input vector, one output vector, most significant bit first
+* One input vector and two output vectors, most significant bit first. The
+* two-bit vector (BUSY, RDERR) comes first, in the order of Verilator's port
+* declarations.
 asequencer [ dclk drst den_in dquiet_in dstart dvalid dd15 dd14 dd13 dd12
-+ dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 ] [ den dquiet dpre
++ dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 ] [ dbusy drderr den dquiet dpre
 + dwl_en7 dwl_en6 dwl_en5 dwl_en4 dwl_en3 dwl_en2 dwl_en1 dwl_en0 darm
 + ddout15 ddout14 ddout13 ddout12 ddout11 ddout10 ddout9 ddout8 ddout7
 + ddout6 ddout5 ddout4 ddout3 ddout2 ddout1 ddout0 ddstb dwaddr2 dwaddr1
@@ -59,7 +61,7 @@ rarm arm_drv arm 1k
 * Word out, observed only
 abridge_out [ ddout0 ddout1 ddout2 ddout3 ddout4 ddout5 ddout6 ddout7 ddout8
 + ddout9 ddout10 ddout11 ddout12 ddout13 ddout14 ddout15 ddstb dwaddr0
-+ dwaddr1 dwaddr2 ] [ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8
-+ dout9 dout10 dout11 dout12 dout13 dout14 dout15 dstb waddr0 waddr1 waddr2
-+ ] to_analog
++ dwaddr1 dwaddr2 dbusy drderr ] [ dout0 dout1 dout2 dout3 dout4 dout5 dout6
++ dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 dstb waddr0
++ waddr1 waddr2 busy rderr ] to_analog
 

@@ -96,8 +96,9 @@ The first review found ten faults, listed in Table 1.
      - Leakage bench, abort 150 ns into a quiet word, 1 ms of power-down at
        ff_hot: 6.8 nA on the analog pins, every word line under 0.1 uV and
        both precharge lines within 0.2 uV of VDDD. EN fell 264 ns after
-       EN_IN. The sequencer bench's check of the abort order comes in the
-       third step.
+       EN_IN. The sequencer bench drops EN_IN mid-word in both modes and
+       checks that the word line and precharge fall first and EN at least
+       200 ns later (seq_bench.failures 0).
    * - R7
      - Quiet mode at ff, 70 C, 1.62 V with low passives gives a shorter pulse
        than any locked corner.
@@ -124,8 +125,8 @@ The first review found ten faults, listed in Table 1.
        start.
      - low
      - Capture at cycle 5, with DSTB rising on the capture edge.
-     - Read bench at tt: WL_EN to DSTB 50.0 ns. The sequencer bench comes in
-       the third step.
+     - Read bench at tt: WL_EN to DSTB 50.0 ns. The sequencer bench checks
+       50 ns or less in every fast word (seq_bench.failures 0).
    * - R10
      - One CI landing runs the read bench ten times, and a circuit fault on
        a read row would rerun all ten.
@@ -280,9 +281,13 @@ recorded in the README repeats them at every corner.
      - A word whose VALID never comes is not reported, so the SoC keeps stale
        trim.
      - medium
-     - Comes with the sequencer bench, with an error output sticky until the
-       next START.
-     - Not run yet: the sequencer bench of the third step.
+     - The sequencer gives such a word no DSTB and sets RDERR on its
+       capture edge. RDERR holds until the next accepted START, and DOUT and
+       WADDR keep the last word that was read.
+     - Sequencer bench (``signoff sim signoff/wolra.toml seq_bench``), which
+       holds VALID low for word 3 in one quiet and one fast walk:
+       seq_bench.failures 0. The read bench prints the walks with RDERR set
+       (unread_reports); it was not run after the change.
    * - T7
      - The link had no contact heads, so the intact fuse missed the
        contacts' resistance, and each cell had its own return, so no

@@ -62,11 +62,11 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
         lappend quiet_group count_quiet half_quiet phase_quiet
 
         # BUSY changes only on step edges that neither raise half nor enter
-        # S4, so the word count and the capture gate never see it move at
-        # their own edge.
+        # S4, so the word count and the capture and error gates never see it
+        # move at their own edge.
         set busy_flop [get_cells BUSY*]
         set_false_path -hold -from $busy_flop -to [get_cells word*]
-        set_false_path -hold -from $busy_flop -to [get_pins capture_gate.kit_gate/GATE]
+        set_false_path -hold -from $busy_flop -to [get_pins {capture_gate.kit_gate/GATE error_gate.kit_gate/GATE}]
     }
 
     set_clock_groups -physically_exclusive -group $fast_group -group $quiet_group
@@ -78,11 +78,11 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # Ports
 # -----------------------------------------------------------------------------
 # The SoC moves START and QUIET_IN on the rising edge of CLK, half a cycle
-# before the next step edge, and samples DOUT, WADDR, BUSY and DSTB on the
-# falling edge, a cycle after the step edge that moved them.
+# before the next step edge, and samples DOUT, WADDR, BUSY, DSTB and RDERR on
+# the falling edge, a cycle after the step edge that moved them.
 
 set soc_inputs  [get_ports {START QUIET_IN}]
-set soc_outputs [get_ports {DOUT[*] WADDR[*] BUSY DSTB}]
+set soc_outputs [get_ports {DOUT[*] WADDR[*] BUSY DSTB RDERR}]
 
 set_input_delay  -clock clk -max 4.0 $soc_inputs
 set_input_delay  -clock clk -min 0.5 $soc_inputs
@@ -99,6 +99,12 @@ set_false_path -hold -from $async_inputs
 # The clear of captured is released two steps or more before the capture
 # edge, at S2 or at the start of a walk.
 set_false_path -hold -to [get_pins captured*/RESET_B]
+
+# An accepted START clears RDERR through its flag without a clock, and the
+# SoC reads RDERR only from the first step edge of the walk on. The clear is
+# released as the walk begins, four steps or more before a capture edge.
+set_false_path -from [get_ports START] -to [get_ports RDERR]
+set_false_path -hold -to [get_pins RDERR*/RESET_B]
 
 # The analog controls are timed by their own drivers and the phase table
 set_false_path -to [get_ports {EN QUIET PRE WL_EN[*] ARM}]

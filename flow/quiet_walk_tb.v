@@ -9,7 +9,7 @@ module quiet_walk_tb;
     reg         clk = 1'b0, rst_n = 1'b0, en_in = 1'b0, quiet_in = 1'b1, start = 1'b0;
     reg  [15:0] d = 16'h0000;
     reg         valid = 1'b0;
-    wire        en, quiet, pre, arm, dstb, busy;
+    wire        en, quiet, pre, arm, dstb, busy, rderr;
     wire [7:0]  wl_en;
     wire [15:0] dout;
     wire [2:0]  waddr;
@@ -19,7 +19,7 @@ module quiet_walk_tb;
     wolra_seq dut (
         .CLK(clk), .RST_N(rst_n), .EN_IN(en_in), .QUIET_IN(quiet_in), .START(start),
         .D(d), .VALID(valid), .EN(en), .QUIET(quiet), .PRE(pre), .WL_EN(wl_en), .ARM(arm),
-        .DOUT(dout), .DSTB(dstb), .WADDR(waddr), .BUSY(busy)
+        .DOUT(dout), .DSTB(dstb), .WADDR(waddr), .BUSY(busy), .RDERR(rderr)
     );
 
     always #6.25 clk = !clk;

@@ -20,7 +20,8 @@ module wolra_seq #(
     output logic [15:0] DOUT,
     output logic        DSTB,
     output logic [2:0]  WADDR,
-    output logic        BUSY
+    output logic        BUSY,
+    output logic        RDERR
 );
 
     // -------------------------------------------------------------------------
@@ -331,6 +332,24 @@ module wolra_seq #(
     always_ff @(posedge capture_clk or posedge window_clear)
         if (window_clear) captured <= 1'b0;
         else              captured <= 1'b1;
+
+    // -------------------------------------------------------------------------
+    // Read error
+    // -------------------------------------------------------------------------
+    // A word whose latches never fired gets no DSTB, and DOUT and WADDR keep
+    // the last word read. RDERR is set on its capture edge instead and holds
+    // until the flag of an accepted START clears it. START during a walk or
+    // a drain is ignored and leaves RDERR set.
+
+    logic error_clk;
+
+    wolra_clkgate error_gate (.CLK(s4_clock), .GATE((BUSY && !VALID) || !RST_N), .GCLK(error_clk));
+
+    wire error_clear = start_seen || !RST_N;
+
+    always_ff @(posedge error_clk or posedge error_clear)
+        if (error_clear) RDERR <= 1'b0;
+        else             RDERR <= 1'b1;
 
     // -------------------------------------------------------------------------
     // Outputs

@@ -9,7 +9,7 @@ module start_strobe_tb;
     logic        clk = 1'b0, rst_n = 1'b0, en_in = 1'b0, quiet_in = 1'b0, start = 1'b0;
     logic [15:0] d = 16'h5a5a;
     logic        valid = 1'b0, fire = 1'b1;
-    logic        en, quiet, pre, arm, dstb, busy;
+    logic        en, quiet, pre, arm, dstb, busy, rderr;
     logic [7:0]  wl_en;
     logic [15:0] dout;
     logic [2:0]  waddr;
@@ -24,7 +24,7 @@ module start_strobe_tb;
     wolra_seq #(.SETTLE_STEPS(4)) dut (
         .CLK(clk), .RST_N(rst_n), .EN_IN(en_in), .QUIET_IN(quiet_in), .START(start),
         .D(d), .VALID(valid), .EN(en), .QUIET(quiet), .PRE(pre), .WL_EN(wl_en), .ARM(arm),
-        .DOUT(dout), .DSTB(dstb), .WADDR(waddr), .BUSY(busy)
+        .DOUT(dout), .DSTB(dstb), .WADDR(waddr), .BUSY(busy), .RDERR(rderr)
     );
 
     always #6.25 clk = !clk;

@@ -29,12 +29,17 @@ raised-cosine (MORAC) pulse with its corner below 10 MHz.
                                               wolra_refcol (BLR) --------+--> wolra_strobe --> HOLD, STB, VALID
                                               wolra_decap (VDDS -> VDDSF for the latches and strobe)
   CLK, RST_N, EN_IN, QUIET_IN, START --> wolra_seq --> EN, QUIET, PRE, WL_EN[7:0], ARM
-                                                   --> DOUT[15:0], DSTB, WADDR[2:0], BUSY
+                                                   --> DOUT[15:0], DSTB, WADDR[2:0], BUSY, RDERR
 ```
 
-The sequencer's DOUT, WADDR, BUSY and DSTB change after a falling edge of
-CLK and are sampled by the SoC on the next falling edge, as the flow's
-constraints assume. DSTB lasts one CLK cycle a word in both modes.
+The sequencer's DOUT, WADDR, BUSY, DSTB and RDERR change after a falling
+edge of CLK and are sampled by the SoC on the next falling edge, as the
+flow's constraints assume. DSTB lasts one CLK cycle a word in both modes.
+A word whose VALID has not come by its capture step gets no DSTB, and DOUT
+and WADDR keep the last word read. RDERR is set on that capture edge and
+holds until the next accepted START clears it, so the SoC never takes a
+stale word for the unread one. START during a walk or a drain is ignored
+and leaves RDERR as it is.
 
 ## 1 Results
 
@@ -72,18 +77,20 @@ every read bench is 300 ohm or more.
 | quiet_corner | read.quiet_corner_mhz | 10 MHz | 5.50 MHz | ff_hot | extracted | met |
 | quiet_corner_stretch | read.quiet_corner_mhz | 5 MHz | 5.50 MHz | ff_hot | extracted | missed (stretch) |
 | quiet_energy | read.energy_quiet_pj, analog pins | 30 pJ | 18.1 pJ | tt | extracted | met |
-| sequencer_energy | flow.energy_quiet_pj | reported | 12.95 pJ | tt Liberty | flow | measured |
-| quiet_energy_all_pins_pj | goal, analog pins and sequencer | 30 pJ | 31.05 pJ | tt | extracted and flow | missed |
+| sequencer_energy | flow.energy_quiet_pj | reported | 12.96 pJ | tt Liberty | flow, `signoff sim` | measured |
+| quiet_energy_all_pins_pj | goal, analog pins and sequencer | 30 pJ | 31.06 pJ | tt | extracted and flow | missed |
 | leakage | leakage.analog_na | 200 nA | 9.03 nA | ff_hot | extracted | met |
-| sequencer_leakage | flow.leakage_nw | reported | 2856 nW | fast Liberty | flow | measured |
+| sequencer_leakage | flow.leakage_nw | reported | 2936 nW | fast Liberty | flow, `signoff sim` | measured |
 | bitline_differential | column_mc.differential_mv, 40 samples | 0 mV | 131.1 mV (schematic 136.5 mV) | ss_cold | extracted | met |
 | latch_offset_sigma | latch_mc.offset_mv, 40 samples | reported | 9.30 mV (schematic 4.63 mV) | ss_cold | extracted | measured |
 | differential_over_offset_sigma | goal | 5 | 14.1 (schematic 29.5) | ss_cold | extracted | met |
 | bias_startup | bias_startup.settle_us | 2 us | 0.72 us | fs_cold | schematic | met |
 | intact_fuse | fuse.intact_ohm, link with heads | 300 ohm | 225 ohm | ss_cold | drawn sizes, `signoff sim` | met |
-| flow_route | flow.route_violations | 0 | 0 | flow | flow | met |
-| flow_setup_slow, flow_hold_slow | flow slack, 5% derate | 0 ns | 1.213, 0.752 ns | slow Liberty | flow | met |
-| flow_setup_fast, flow_hold_fast | flow slack, 5% derate | 0 ns | 8.494, 0.205 ns | fast Liberty | flow | met |
+| flow_route | flow.route_violations | 0 | 0 | flow | flow, `signoff sim` | met |
+| flow_setup_slow, flow_hold_slow | flow slack, 5% derate | 0 ns | 1.272, 0.567 ns | slow Liberty | flow, `signoff sim` | met |
+| flow_setup_fast, flow_hold_fast | flow slack, 5% derate | 0 ns | 8.493, 0.192 ns | fast Liberty | flow, `signoff sim` | met |
+| sequencer_bench | seq_bench.failures | 0 | 0 | RTL, Icarus | logic, `signoff sim` | met |
+| sequencer_reset | seq_reset.unknown_outputs | 0 | 0 | RTL, Icarus | logic, `signoff sim` | met |
 | column_typical (project) | column_mc.errors | 0 bits | 0 | tt | extracted | met |
 | uniform_words (project) | uniform.errors, all-intact and all-blown words | 0 bits | 0 | all five corners | extracted | met |
 | strobe_order (project) | column_mc.tail_margin_ps | 50 ps | 307 ps | ff_hot | extracted | met |
@@ -96,9 +103,18 @@ every read bench is 300 ohm or more.
 The latch offset sigma doubled on the extracted latch, whose DA and DB
 wiring differ by 19% (4.96 against 4.11 fF); it was not traced further.
 
-The model, the sequencer bench and its reset test are not built yet, and the
-energy goal is missed; each stands in signoff/pending with the planted
-drain-side fuse fault, which no row catches. The planted bias fault and the
+The rows marked `signoff sim` in the column "From" were run again after the
+read error output (RDERR) was added to the sequencer, each bench alone with
+`signoff sim signoff/wolra.toml BENCH`: the flow, the sequencer bench and
+the reset test. The read and leakage benches were not run again after that
+change. The sequencer bench and the reset test run the RTL in Icarus with
+the behavioural array of model/wolra_array.sv, and the planted logic fault
+(tests/faults/seq_error_outside_walk.patch) gave seq_bench.failures 5 on a
+patched copy; the faults check of `signoff run` was not run for it.
+
+The real-number model is not built yet, and the energy goal is missed; each
+stands in signoff/pending with the planted drain-side fuse fault, which no
+row catches. The planted bias fault and the
 planted layout fault (the three BLR tracks strapped at every row, 1.44 to
 1.93% ratio error) were caught in the same run. The sequencer's slow and fast
 Liberty are the kit's ss_n40C_1v60 and ff_100C_1v95, which bracket the
@@ -134,6 +150,15 @@ Verilator cannot step back. In each of the 100 windows of the read runs,
 read from their raw files, VALID and D[15:0] stay still within 2 ns and an
 output due at that edge (ARM, WL_EN, PRE or DSTB) does switch; the window of
 the leakage run was not read.
+
+The Verilator shim that vlnggen builds into the d_cosim library tests output
+bit i of a port as (1 << i), a shift of a 32-bit int. In a port of 33 bits
+or more, bit 32 then reads as bit 0 and bit 31 as bit 31 or bit 32. The
+wrapper therefore gives the sequencer two output vectors, sim_out (32 bits)
+and sim_flags (BUSY and RDERR), and Verilator declares sim_flags first.
+tests/test_cosim_width.py shows the misread bit and the split on a small
+module, and tests/test_read_rig.py runs the read benches' rig with a walk
+whose VALID never comes and finds BUSY and RDERR on their own nodes.
 
 ## 2 Drawn core
 
@@ -187,6 +212,8 @@ signoff/pending.
 | `make check` | runs the tests of the measurements and the sequencer |
 | `make read` | reads all eight words at tt in both modes, both patterns, and prints the words, energy, latency and corner |
 | `make flow` | takes the sequencer through the stock OpenROAD flow and prints its slack, violations, energy and leakage |
+| `make seq-bench` | runs the self-checking sequencer bench in Icarus and prints its failures |
+| `make seq-reset` | runs the sequencer's reset test in Icarus and prints the unknown output bits |
 | `make crossings` | runs the block benches at the crossings of the ranges, outside CI (doc/crossings.rst) |
 | `signoff sim signoff/wolra.toml BENCH --corner tt` | runs one bench at one corner |
 | `bash .ci/run` | the whole of CI: build, tests, sign-off, open items |
@@ -206,9 +233,10 @@ read bench is allowed 60 minutes a run. The last schematic CI run, of revision
 | layout/ | Magic Tcl scripts of the five drawn leaves and the core assembly, and the plot script |
 | spice/ | wolra_array, wolra_top and wolra_core, hand-written SPICE |
 | rtl/ | wolra_seq.sv, its kit-cell wrappers and clock gate, and the d_cosim wrapper |
+| model/ | behavioural array for the sequencer benches |
 | flow/ | the sequencer's stock-flow configuration, constraints and analysis script |
 | crossings/ | the configuration of the crossing runs |
 | benches/ | ngspice decks, the read bench's post script and its measurements |
 | signoff/ | wolra.toml, wolra_core.toml, the locked limits and the list of open items |
 | doc/ | design review, crossing runs, notes on design failures and the plot of the core |
-| tests/ | measurement and sequencer tests, cases/, faults/ |
+| tests/ | measurement and sequencer tests, the sequencer bench and reset test (seq/), the d_cosim width test (cosim/), cases/, faults/ |

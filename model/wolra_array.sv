@@ -4,6 +4,10 @@
 
 `timescale 1ns/1ps
 
+// The latencies run from WL_EN to VALID: the fast one is the read bench's
+// worst fast latency on the extracted leaves (8.54 ns, ss_cold), the quiet
+// one its VALID at tt (54 to 55 ns), which leaves the quiet word 95 ns of
+// its 150 ns strobe window.
 module wolra_array #(
     parameter logic [127:0] FUSE_MAP      = 128'h0,
     parameter realtime      FAST_LATENCY  = 8.5,

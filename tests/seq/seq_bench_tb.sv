@@ -7,7 +7,6 @@
 module seq_bench_tb;
 
     localparam realtime CYCLE     = 12.5;
-    localparam realtime STEP      = 50.0;
     localparam realtime TOLERANCE = 0.5;
     localparam int      MISSING   = 3;
 

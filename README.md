@@ -38,8 +38,21 @@ flow's constraints assume. DSTB lasts one CLK cycle a word in both modes.
 A word whose VALID has not come by its capture step gets no DSTB, and DOUT
 and WADDR keep the last word read. RDERR is set on that capture edge and
 holds until the next accepted START clears it, so the SoC never takes a
-stale word for the unread one. START during a walk or a drain is ignored
-and leaves RDERR as it is.
+stale word for the unread one. The clear follows START without a clock, so
+RDERR must not be read in the cycle of START. START during a walk or a
+drain is ignored and leaves RDERR as it is.
+
+The sequencer's ports are listed below.
+
+| Port | Direction | Description |
+|---|---|---|
+| CLK, RST_N | in | 80 MHz clock, asynchronous active-low reset |
+| EN_IN, QUIET_IN, START | in | enable, mode and start of a walk from the SoC |
+| D[15:0], VALID | in | latched data and the strobe's fired flag from the array |
+| EN, QUIET, PRE, WL_EN[7:0], ARM | out | controls of the analog path |
+| DOUT[15:0], DSTB, WADDR[2:0] | out | word, its one-cycle strobe and its address |
+| BUSY | out | walk in progress |
+| RDERR | out | a word of the last walk had no VALID, held until the next accepted START |
 
 ## 1 Results
 

@@ -287,7 +287,8 @@ recorded in the README repeats them at every corner.
      - Sequencer bench (``signoff sim signoff/wolra.toml seq_bench``), which
        holds VALID low for word 3 in one quiet and one fast walk:
        seq_bench.failures 0. The read bench prints the walks with RDERR set
-       (unread_reports); it was not run after the change.
+       (unread_reports): 0 in its run at tt with 5 kohm fuses after the
+       change, with read.errors 0.
    * - T7
      - The link had no contact heads, so the intact fuse missed the
        contacts' resistance, and each cell had its own return, so no

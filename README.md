@@ -119,8 +119,13 @@ wiring differ by 19% (4.96 against 4.11 fF); it was not traced further.
 The rows marked `signoff sim` in the column "From" were run again after the
 read error output (RDERR) was added to the sequencer, each bench alone with
 `signoff sim signoff/wolra.toml BENCH`: the flow, the sequencer bench and
-the reset test. The read and leakage benches were not run again after that
-change. The sequencer bench and the reset test run the RTL in Icarus with
+the reset test. The read bench was run once after that change, at tt with
+5 kohm blown fuses on the extracted leaves (`signoff sim signoff/wolra.toml
+read --corner tt --at rblown=5e3`, about 46 minutes of wall time beside
+other runs): read.errors 0, unread_reports 0, latency_fast_ns 5.68,
+quiet_corner_mhz 5.375, quiet_bounce_mv 4.33 and energy_quiet_pj 18.22. The
+figures of the table above are not replaced by it. The other read runs and
+the leakage bench were not run again. The sequencer bench and the reset test run the RTL in Icarus with
 the behavioural array of model/wolra_array.sv, and the planted logic fault
 (tests/faults/seq_error_outside_walk.patch) gave seq_bench.failures 5 on a
 patched copy; the faults check of `signoff run` was not run for it.

@@ -8,7 +8,7 @@ XSCHEM_HOME := $(CURDIR)/build/home
 LEAVES     := wolra_bias wolra_wldrv wolra_predrv wolra_col wolra_refcol wolra_sa wolra_strobe wolra_decap
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist cosim layout model check read flow clean
+.PHONY: all netlist cosim layout model check read flow seq-bench seq-reset clean
 
 all: netlist cosim layout model
 
@@ -90,6 +90,13 @@ build/model/wolra_model.vvp: $(MODEL)
 
 check:
 	python3 -m pytest -q tests
+
+# Sequencer bench around the array model and reset test, in Icarus
+seq-bench:
+	tests/seq/run.sh seq_bench
+
+seq-reset:
+	tests/seq/run.sh seq_reset
 
 read: all
 	signoff sim signoff/wolra.toml read --corner tt

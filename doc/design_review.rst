@@ -116,10 +116,12 @@ The first review found ten faults, listed in Table 1.
      - The read bench prints quiet_ground_mhz for the VSS pin, and the
        project row quiet_pins holds the VDDS and VSS pin corners to 10 MHz
        since the VDDS decoupling of T1. The ground return itself is not
-       shaped (pending list).
-     - Read bench at tt: quiet_ground_mhz 19.8 MHz with 5 kohm blown fuses
-       and 73.8 MHz with 10 Mohm. No row judges it. The FFT script's test
-       holds two pulses of known corner on two pins.
+       starved (S5).
+     - Read bench at tt before T1: quiet_ground_mhz 19.8 MHz with 5 kohm
+       blown fuses and 73.8 MHz with 10 Mohm. After T1, on the extracted
+       core leaves, quiet_ground_mhz reads 5.25 to 5.50 MHz over the ten read
+       runs of the whole run of revision d4ae992, within quiet_pins. The FFT
+       script's test holds two pulses of known corner on two pins.
    * - R9
      - Fast mode. Capture at cycle 6 put DOUT 62.5 ns after the word-line
        start.
@@ -189,10 +191,14 @@ The second review found five more cases, listed in Table 2.
      - A starved source-line return removes the difference between fuses, as
        1.6 uA through 300 ohm moves the select source by under 3 mV.
      - medium
-     - Not built. When the ground current is shaped, the source line must
-       stay at VSS through a low resistance until HOLD, and only then be
-       released.
-     - The rule stands in the pending list beside the ground shaping.
+     - The ground return is not starved. Each row's source line is met1
+       returned to VSS at both ends (T7), and the VSS pin current is shaped
+       by the decoupling of T1 and the drivers' own MORAC pulses instead, so
+       nothing is released before HOLD.
+     - Uniform bench, all-intact and all-blown words in both modes: no error
+       at any corner, source line rise 16.5 to 27.6 mV. The project row
+       quiet_pins holds the VSS pin's quiet corner to 10 MHz at every corner
+       (see the README for the figures of the last whole run).
 
 The review of the first cut, made on its netlists, benches, sequencer and the
 waveforms of one whole sign-off run, found ten more cases, listed in Table 3.

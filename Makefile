@@ -8,7 +8,7 @@ XSCHEM_HOME := $(CURDIR)/build/home
 LEAVES     := wolra_bias wolra_wldrv wolra_predrv wolra_col wolra_refcol wolra_sa wolra_strobe wolra_decap
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist cosim layout check read flow clean
+.PHONY: all netlist cosim layout check read flow datasheet-plots datasheet-table clean
 
 all: netlist cosim layout
 
@@ -96,6 +96,23 @@ CROSSINGS := ss_cold_hv,ss_cold_lowrc,ff_hot_lv,ff_hot_highrc,ff_cold_highrc
 crossings: all
 	signoff sim crossings/wolra_crossings.toml bias_startup driver fuse kick column_mc core_read uniform \
 	    --corner $(CROSSINGS) -j $(shell nproc) --out build/crossings
+
+# -----------------------------------------------------------------------------
+# Datasheet
+# -----------------------------------------------------------------------------
+# RUN is the folder of a whole sign-off run of signoff/wolra.toml, and the
+# run of signoff/wolra_core.toml is taken from beside it. The figures need
+# matplotlib, which CI does not install.
+
+CORE_RUN ?= $(dir $(patsubst %/,%,$(RUN)))wolra_core
+
+datasheet-plots:
+	@test -n "$(RUN)" || { echo "usage: make datasheet-plots RUN=<sign-off run folder>"; exit 1; }
+	python3 doc/plots.py $(RUN) --core $(CORE_RUN)
+
+datasheet-table:
+	@test -n "$(RUN)" || { echo "usage: make datasheet-table RUN=<sign-off run folder>"; exit 1; }
+	python3 doc/table.py $(RUN) $(CORE_RUN) --first-table 5 --first-pending-table 12
 
 clean:
 	rm -rf build

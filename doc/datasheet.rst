@@ -1,0 +1,391 @@
+.. =============================================================================
+.. datasheet.rst  WOLRA eFuse read path datasheet
+.. =============================================================================
+
+WOLRA eFuse read path
+=====================
+
+1 Description
+-------------
+
+WOLRA reads the 128-bit poly eFuse trim bank of a wrist-worn ECG and
+bioimpedance chip on SKY130. The bank is organised as eight words of 16 bits.
+A word is read by precharging 16 data bitlines and one reference bitline
+(BLR), raising one word line, and letting each bitline discharge through its
+selected cell. Each cell is a select transistor of about 4 um2 of gate with a
+res_generic_po fuse link on its source side, returning through the row's
+shared source line. The reference column holds res_high_po cells of about
+1.5 kohm, between the worst intact and the worst blown fuse, and is scaled by
+three to carry the 16 latch taps and the crossing detector.
+
+When BLR crosses half the supply, the strobe cell asserts HOLD, and each of
+the 16 StrongARM latches holds its bitline and its own tap of BLR through a
+pass pair. The latches are then fired from a replica of their hold inverter,
+so every latch compares two held nodes and the strobe tracks the discharge in
+both modes. The latches and the strobe run from VDDS through wolra_decap, an
+on-die MIM filter, so their supply spikes close on the die.
+
+A SystemVerilog sequencer walks the eight words, drops the word line as soon
+as VALID reports that the latches have fired, and presents each word on DOUT
+with a strobe. The QUIET_IN pin selects the mode of a walk. Fast mode is used
+at boot and reads a word in 100 ns. Quiet mode re-reads the trim while the
+front end acquires and the radio is active. It reads a word in 500 ns, with
+the word-line and precharge drivers starved by a beta-multiplier bias, so
+that the drivers' supply current is a modified raised-cosine (MORAC) pulse
+with its -3 dB frequency below 10 MHz.
+
+The block diagram is shown below.
+
+.. code-block:: text
+
+               VDDA            VDDD                                       VDDS
+                |               |                                          |
+     EN ---> wolra_bias --VBN--> wolra_predrv --PRE_BF,PRE_BQ--+-----------+------------+
+                |                wolra_wldrv x8 ----WL[7:0]--->|           |            |
+     QUIET -----------------------------^        wolra_col x16 (BL[15:0]) -+--> wolra_sa x16 --> D[15:0]
+                                                 wolra_refcol (BLR) -------+--> wolra_strobe --> HOLD, STB, VALID
+                                                 wolra_decap (VDDS to VDDSF for the latches and strobe)
+     CLK, RST_N, EN_IN, QUIET_IN, START --> wolra_seq --> EN, QUIET, PRE, WL_EN[7:0], ARM
+                                                      --> DOUT[15:0], DSTB, WADDR[2:0], BUSY
+
+2 Pins
+------
+
+The pins of the IP are listed in Table 1. The sequencer is built from the
+kit's sky130_fd_sc_hd cells and takes the SoC's digital supply through their
+own supply pins.
+
+.. list-table:: Table 1. Pins
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDDA
+     - supply
+     - Bias supply
+   * - VDDD
+     - supply
+     - Word-line and precharge drivers and the bitline precharge
+   * - VDDS
+     - supply
+     - Sense latches and strobe, through the on-die filter wolra_decap
+   * - VSS
+     - ground
+     - Ground of the analog path and return of the fuse source lines
+   * - CLK
+     - in
+     - 80 MHz clock, stopped by the SoC in power-down
+   * - RST_N
+     - in
+     - Asynchronous reset, active low
+   * - EN_IN
+     - in
+     - Enable. Low puts the read path into power-down
+   * - QUIET_IN
+     - in
+     - Mode of the next walk, sampled at START (high is quiet)
+   * - START
+     - in
+     - Starts a walk of the eight words. Ignored during a walk
+   * - DOUT[15:0]
+     - out
+     - Word read, a blown fuse reading 1
+   * - WADDR[2:0]
+     - out
+     - Address of the word on DOUT
+   * - DSTB
+     - out
+     - Word strobe, one CLK cycle a word
+   * - BUSY
+     - out
+     - Walk in progress
+
+The sequencer drives the analog path through the internal signals listed in
+Table 2.
+
+.. list-table:: Table 2. Signals between the sequencer and the analog path
+   :header-rows: 1
+   :widths: 16 18 66
+
+   * - Signal
+     - From
+     - Description
+   * - EN
+     - wolra_seq
+     - Bias and driver enable. Low holds every word line low, both precharge
+       lines high and the bias off
+   * - QUIET
+     - wolra_seq
+     - Selects the starved quiet output devices of the drivers
+   * - PRE
+     - wolra_seq
+     - Precharge, high while the bitlines are precharged
+   * - WL_EN[7:0]
+     - wolra_seq
+     - Word-line enables, one high at a time
+   * - ARM
+     - wolra_seq
+     - Arms the crossing detector of the strobe
+   * - D[15:0]
+     - wolra_sa
+     - Latch outputs
+   * - VALID
+     - wolra_strobe
+     - The latches have fired and hold their data
+
+The fuse lower ends and the row source lines are ports of the array level, so
+that a testbench can place a fuse resistor between any cell and its line. The
+source lines return to VSS through metal straps inside the array.
+
+3 Modes and timing
+------------------
+
+The sequencer runs from CLK. A word is ten steps in two halves, the word
+line half and the precharge half. In fast mode a step is a falling edge of
+CLK (12.5 ns) and the word takes eight cycles, because three steps of the
+precharge half are skipped and one step of the word-line half is held for
+two cycles. In quiet mode a step is 50 ns, taken from CLK by a two-stage
+prescaler, and the word takes ten steps. The events of one word are listed in
+Table 3, in cycles or steps from the word's start.
+
+.. list-table:: Table 3. Phases of one word
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Event
+     - Fast cycle (12.5 ns)
+     - Quiet step (50 ns)
+   * - Precharge off (PRE falls), ARM high
+     - 0
+     - 0
+   * - Word line on (WL_EN rises)
+     - 1
+     - 1
+   * - Word line off, once VALID has risen
+     - at VALID
+     - at VALID
+   * - Word line off without VALID, capture of D, DSTB
+     - 5
+     - 4
+   * - Precharge on (PRE rises)
+     - 6
+     - 5
+   * - ARM falls
+     - 7
+     - 7
+   * - Next word
+     - 8
+     - 10
+
+ARM falls 100 ns into the quiet precharge, once the bitlines are recharged.
+It must not fall earlier, because each latch's pass pair closes onto its
+bitline as ARM falls, and onto a discharged bitline that turns on the input
+pairs of all 16 latches at once and bounces the quiet VSS. In quiet mode DSTB
+is the second CLK cycle of the capture step. DOUT, WADDR, BUSY and DSTB change
+after a falling edge of CLK and are sampled by the SoC on the next falling
+edge.
+
+QUIET_IN is sampled at START, so a change during a walk takes effect at the
+next walk. After EN_IN rises the sequencer waits 2 us for the bias to settle
+and then precharges the bitlines in quiet mode before the first walk. When
+EN_IN falls it drops WL_EN and PRE at once, waits at least five quiet steps,
+which outlasts the slowest quiet edge, and only then drops EN.
+
+The timing of a fast and a quiet word is shown in Figure 1, drawn from the
+waveforms of a read run with each signal cut at half the supply.
+
+.. figure:: timing.png
+   :width: 100%
+
+   Figure 1. Timing of word 1 of the fast walk and of the quiet walk,
+   checkerboard pattern, read bench at tt with 5 kohm blown fuses, on the
+   extracted core leaves (RUN_CAPTION). The grey lines mark the steps.
+
+4 Electrical characteristics
+----------------------------
+
+The read path is specified over a supply of 1.62 to 1.98 V and a temperature
+of 0 to 70 C, at the corners listed in Table 4. A blown fuse is a bench
+resistor of 5 kohm or 10 Mohm, and the worst intact fuse is the link with its
+heads plus a bench resistor, 300 ohm or more at every corner.
+
+.. list-table:: Table 4. Corners
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - 0 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 70 C
+     - low
+   * - sf_hot
+     - sf
+     - 1.62 V
+     - 70 C
+     - low
+   * - fs_cold
+     - fs
+     - 1.62 V
+     - 0 C
+     - high
+
+Every figure comes from the transistors of the schematic or the extracted
+layout, or from the gate-level flow of the sequencer (marked flow). None
+comes from the model yet. The tables below are generated by doc/table.py.
+
+.. include:: electrical_table.rst
+
+5 Quiet supply current
+----------------------
+
+In quiet mode the word-line and precharge drivers shape their supply current
+into a MORAC pulse. The drivers' pin, VDDD, is judged by the -3 dB frequency
+of its current over one quiet word, with the mean removed and the record
+zero-padded 16 times. Figure 2 shows that current for the quiet word with the
+highest corner of the run, and its spectrum.
+
+.. figure:: quiet_supply.png
+   :width: 100%
+
+   Figure 2. QUIET_CAPTION
+
+The model gives the same corner from the closed-form MORAC relations, with
+K_p, V_tp and C_L fitted at each corner.
+
+.. Model figure: replace the paragraph below with the model's quiet corner
+.. at tt, its run, and its error against the extracted transistors.
+
+**Model bench not run yet.** The model's quiet corner and its agreement with
+the transistors (row model_agreement) are not available.
+
+6 Read waveforms
+----------------
+
+A fast word of the checkerboard pattern is shown in Figure 3 and a quiet word
+in Figure 4. The read bench does not save the word lines, HOLD or STB, so
+WL_EN, the sequencer's word-line enable, stands in for the word line, and
+VALID marks the firing of the latches.
+
+.. figure:: read_fast.png
+   :width: 100%
+
+   Figure 3. READ_FAST_CAPTION
+
+.. figure:: read_quiet.png
+   :width: 100%
+
+   Figure 4. READ_QUIET_CAPTION
+
+The core bench of the drawn core saves the strobe and the held latch inputs.
+Figure 5 shows them for an intact and a blown cell.
+
+.. figure:: core_strobe.png
+   :width: 100%
+
+   Figure 5. CORE_CAPTION
+
+7 Bias start-up
+---------------
+
+The beta-multiplier bias has a start-up leg, and the bias start-up bench
+gives EN as the 10 us supply ramp reaches 1.62 V. Its figure settle_us runs
+from EN until the quiet starving current stays within 10% of that of a
+reference bias held conducting from the start. The bench prints its figures
+and saves no waveform, so no start-up figure is drawn. Its figures are listed
+in Tables 5 and 7 (rows bias_startup and bias_powerdown, and the printed
+figures of bias_startup).
+
+8 Energy per word
+-----------------
+
+The energy of a quiet word on the analog pins is the integral of V times I
+of VDDD, VDDS and VDDA over the word, and the row quiet_energy takes the
+mean of the eight words of the worst pattern at tt. Figure 6 splits every
+quiet word by pin, and Table 9 gives the means. The sequencer's share comes
+from the flow's power analysis of one quiet walk (row sequencer_energy in
+Table 5).
+
+.. figure:: energy_by_pin.png
+   :width: 100%
+
+   Figure 6. ENERGY_CAPTION
+
+.. include:: energy_table.rst
+
+The architecture's budget for a quiet word at tt, 1.8 V, checkerboard
+pattern with 5 kohm blown fuses, is listed by block in Table 10 (WOLRA read
+path architecture, section 4). No bench measures the blocks one by one.
+
+.. list-table:: Table 10. Quiet-word energy budget by block
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Block
+     - Budget (pJ)
+   * - Bitline recharge, 16 bitlines of 150 fF and BLR of 450 fF
+     - 9.5
+   * - Word line of 0.75 pF and its driver
+     - 2.5
+   * - Precharge lines and their driver
+     - 1
+   * - 16 latches, their pass pairs and the strobe
+     - 4
+   * - Bias and starving references over 500 ns
+     - 2.5
+   * - Sequencer in quiet clocking
+     - 8
+   * - Margin
+     - 2.5
+   * - Total
+     - 30
+
+.. Model figure: add the model's quiet-mode energy per word here.
+
+**Model bench not run yet.** The model's energy per word is not available.
+
+9 Layout of the core
+--------------------
+
+The drawn core is one data column, the reference column, one latch with the
+strobe and one word-line driver. Each leaf is drawn by a Magic Tcl script
+with the kit's device generators. BLR is drawn as three copies of the data
+track, and each data column carries dummy taps for its share of BLR's latch
+taps and detector and a metal3 plate for the latch's input routing, to hold
+the capacitance ratio. The latch's input pair is a common centroid (ABBA)
+with end dummies. The assembled core is shown in Figure 7.
+
+.. figure:: wolra_core_layout.png
+   :width: 100%
+
+   Figure 7. Assembled core, drawn by ``make plot`` from build/layout.
+   The assembly itself is not judged by any configuration.
+
+The leaves are listed in Table 11.
+
+LEAF_TABLE
+
+10 Open items
+-------------
+
+The items below stand open in the project's list of open items
+(signoff/pending), which the sign-off reads. They are generated from that
+list by doc/table.py.
+
+.. include:: open_items.rst

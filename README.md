@@ -191,6 +191,8 @@ signoff/pending.
 | `signoff sim signoff/wolra.toml BENCH --corner tt` | runs one bench at one corner |
 | `bash .ci/run` | the whole of CI: build, tests, sign-off, open items |
 
+The datasheet, doc/datasheet.rst, takes its tables and figures from a sign-off run through `make datasheet-table RUN=build/signoff/wolra` and `make datasheet-plots RUN=build/signoff/wolra` (which needs matplotlib).
+
 The whole CI run on a clean clone of revision d4ae992 (8 cores, with nothing
 else of the project running) took 6442 s of wall time and 771 minutes of CPU time (768 min 36 s user and 2 min 36 s system, as .ci/run prints), against the 30-minute aim, which
 is missed: one read run on the extracted leaves takes about 28 minutes of CPU

@@ -53,10 +53,10 @@ class PlotError(Exception):
 # -----------------------------------------------------------------------------
 
 def run_vdd(folder):
-    found = re.findall(r"^\.param vdd=(\S+)$", (folder / "run.sp").read_text(), re.M)
+    found = set(re.findall(r"^\.param vdd=(\S+)$", (folder / "run.sp").read_text(), re.M))
     if len(found) != 1:
-        raise PlotError(f"{folder / 'run.sp'}: {len(found)} vdd parameters")
-    return float(found[0])
+        raise PlotError(f"{folder / 'run.sp'}: vdd parameters {sorted(found)}, one value expected")
+    return float(found.pop())
 
 
 def source_text(folder):
@@ -232,36 +232,57 @@ def word_window(read, quiet):
 
 
 def plot_read(read, run_folder, revision, out, quiet):
+    """Controls, bitlines and latch outputs of one word, with a zoom on the BLR crossing."""
     wave, time, start, stop = word_window(read, quiet)
     margin = 0.05 * (stop - start)
     inside = (time >= start - margin) & (time <= stop)
-    scale = 1e9
-    shown = (time[inside] - start) * scale
+    shown = (time[inside] - start) * 1e9
     blown, intact = columns_of_row(SHOWN_ROW)
+    falls = crossings(time, vector(wave, "xtop.xarray.blr"), read.half, False)
+    falls = falls[(falls > start) & (falls < stop)]
+    if not len(falls):
+        raise PlotError(f"BLR does not cross half the supply in word {SHOWN_ROW}")
+    before, after = (15e-9, 10e-9) if quiet else (4e-9, 4e-9)
+    near = (time >= falls[0] - before) & (time <= falls[0] + after)
+    zoom = (time[near] - start) * 1e9
 
-    figure, axes = plt.subplots(3, 1, figsize=SIZE, sharex=True, gridspec_kw={"height_ratios": [1.2, 1.4, 1.2]})
+    figure = plt.figure(figsize=SIZE)
+    grid = figure.add_gridspec(3, 2, width_ratios=(2.2, 1), height_ratios=(1.1, 1.4, 1.2))
+    controls_axis = figure.add_subplot(grid[0, 0])
+    lines_axis = figure.add_subplot(grid[1, 0], sharex=controls_axis)
+    outputs_axis = figure.add_subplot(grid[2, 0], sharex=controls_axis)
+    lines_zoom = figure.add_subplot(grid[0:2, 1])
+    outputs_zoom = figure.add_subplot(grid[2, 1], sharex=lines_zoom)
+
     controls = [("PRE", "pre"), (f"WL_EN{SHOWN_ROW}", f"wl_en{SHOWN_ROW}"), ("ARM", "arm")]
-    for offset, (label, name) in enumerate(controls):
-        axes[0].plot(shown, vector(wave, name)[inside] / read.vdd + 1.3 * (len(controls) - 1 - offset), linewidth=1)
-        axes[0].text(shown[0], 1.3 * (len(controls) - 1 - offset) + 0.35, label, fontsize=8, ha="right")
-    axes[0].set_yticks([])
-    axes[0].set_title(f"{'Quiet' if quiet else 'Fast'} word {SHOWN_ROW}, checkerboard pattern "
-                      f"(D{blown} blown, D{intact} intact)", fontsize=10)
+    levels = [1.3 * (len(controls) - 1 - offset) for offset in range(len(controls))]
+    for level, (label, name) in zip(levels, controls):
+        controls_axis.plot(shown, vector(wave, name)[inside] / read.vdd + level, linewidth=1)
+    controls_axis.set_yticks([level + 0.5 for level in levels], [label for label, _ in controls], fontsize=8)
+    controls_axis.tick_params(labelbottom=False)
+    figure.suptitle(f"{'Quiet' if quiet else 'Fast'} word {SHOWN_ROW}, checkerboard pattern "
+                    f"(column {blown} blown, column {intact} intact)", fontsize=10)
 
-    for label, name, style in ((f"BL{blown} (blown)", f"xtop.xarray.bl{blown}", "-"),
-                               (f"BL{intact} (intact)", f"xtop.xarray.bl{intact}", "-"),
-                               ("BLR", "xtop.xarray.blr", "--")):
-        axes[1].plot(shown, vector(wave, name)[inside], style, linewidth=1, label=label)
-    axes[1].set_ylabel("V")
-    axes[1].legend(fontsize=7, loc="lower left")
+    for axis, selection, times in ((lines_axis, inside, shown), (lines_zoom, near, zoom)):
+        for label, name, style in ((f"BL{blown} (blown)", f"xtop.xarray.bl{blown}", "-"),
+                                   (f"BL{intact} (intact)", f"xtop.xarray.bl{intact}", "-"),
+                                   ("BLR", "xtop.xarray.blr", "--")):
+            axis.plot(times, vector(wave, name)[selection], style, linewidth=1, label=label)
+    lines_axis.set_ylabel("V")
+    lines_axis.tick_params(labelbottom=False)
+    lines_zoom.axhline(read.half, color="0.5", linestyle=":", linewidth=0.8)
+    lines_zoom.legend(fontsize=7, loc="upper right")
+    lines_zoom.set_title("BLR crossing", fontsize=9)
+    lines_zoom.tick_params(labelbottom=False)
 
-    for label, name in ((f"D{blown}", f"d{blown}"), (f"D{intact}", f"d{intact}"), ("VALID", "valid"),
-                        ("DSTB", "dstb")):
-        axes[2].plot(shown, vector(wave, name)[inside], linewidth=1, label=label)
-    axes[2].set_ylabel("V")
-    axes[2].legend(fontsize=7, loc="center left", ncol=4)
-    axes[2].set_xlabel("time from precharge off (ns)")
-    for axis in axes:
+    for axis, selection, times in ((outputs_axis, inside, shown), (outputs_zoom, near, zoom)):
+        for label, name in ((f"D{blown}", f"d{blown}"), (f"D{intact}", f"d{intact}"), ("VALID", "valid"),
+                            ("DSTB", "dstb")):
+            axis.plot(times, vector(wave, name)[selection], linewidth=1, label=label)
+        axis.set_xlabel("time from precharge off (ns)", fontsize=9)
+    outputs_axis.set_ylabel("V")
+    outputs_axis.legend(fontsize=7, loc="center left", ncol=4)
+    for axis in (controls_axis, lines_axis, outputs_axis, lines_zoom, outputs_zoom):
         axis.grid(alpha=0.3)
     footer(figure, run_folder, read.folder, revision)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
@@ -279,19 +300,17 @@ def plot_timing(read, run_folder, revision, out):
         step = QUIET_STEP if quiet else FAST_STEP
         inside = (time >= start - step) & (time <= stop + step)
         shown = (time[inside] - start) * 1e9
-        for offset, (label, name) in enumerate(signals):
-            level = len(signals) - 1 - offset
+        levels = [1.2 * (len(signals) - 1 - offset) for offset in range(len(signals))]
+        for level, (label, name) in zip(levels, signals):
             digital = (vector(wave, name)[inside] > read.half).astype(float)
-            axis.step(shown, 0.7 * digital + 1.2 * level, where="post", linewidth=1.2)
-            if quiet is False:
-                axis.text(shown[0] - 2, 1.2 * level + 0.2, label, fontsize=8, ha="right")
+            axis.step(shown, 0.7 * digital + level, where="post", linewidth=1.2)
+        axis.set_yticks([level + 0.35 for level in levels], [label for label, _ in signals], fontsize=8)
         for count in range(int(round((stop - start) / step)) + 1):
             axis.axvline(count * step * 1e9, color="0.8", linewidth=0.6, zorder=0)
         axis.set_xlabel("time from precharge off (ns)")
         axis.set_title(f"{'Quiet' if quiet else 'Fast'} word, {step * 1e9:g} ns steps", fontsize=10)
-        axis.set_yticks([])
     footer(figure, run_folder, read.folder, revision)
-    figure.tight_layout(rect=(0.04, 0.03, 1, 1))
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, out / "timing.png")
 
 

@@ -173,10 +173,10 @@ def unit_of(figure):
 
 
 def source_of(runs, bench, config):
-    """Source mark of a bench: extracted, schematic, or the command bench's own."""
+    """Source mark of a bench: extracted, schematic, the command bench's own, or - where it is not built."""
     kind = next((entry for entry in config["bench"] if entry["name"] == bench), None)
     if kind is None:
-        raise TableError(f"bench {bench} is not in configuration {config['name']}")
+        return "-"
     if "command" in kind:
         if bench not in COMMAND_SOURCES:
             raise TableError(f"command bench {bench} has no source mark in table.py")

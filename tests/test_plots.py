@@ -58,6 +58,11 @@ def test_missing_printed_words_fail(tmp_path):
 def test_vdd_of_the_run(tmp_path):
     (tmp_path / "run.sp").write_text("* run at ss_cold\n.param vdd=1.62\n.param rblown=5000.0\n")
     assert run_vdd(tmp_path) == 1.62
+    (tmp_path / "run.sp").write_text(".param vdd=1.62\n.param rblown=5000.0\n.end\n.param vdd=1.62\n")
+    assert run_vdd(tmp_path) == 1.62
+    (tmp_path / "run.sp").write_text(".param vdd=1.62\n.param vdd=1.8\n")
+    with pytest.raises(PlotError):
+        run_vdd(tmp_path)
     (tmp_path / "run.sp").write_text("* run at ss_cold\n.param rblown=5000.0\n")
     with pytest.raises(PlotError):
         run_vdd(tmp_path)

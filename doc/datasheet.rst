@@ -200,8 +200,8 @@ waveforms of a read run with each signal cut at half the supply.
    :width: 100%
 
    Figure 1. Timing of word 1 of the fast walk and of the quiet walk,
-   checkerboard pattern, read bench at tt with 5 kohm blown fuses, on the
-   extracted core leaves (RUN_CAPTION). The grey lines mark the steps.
+   checkerboard pattern, from the read bench's |read_run|. The grey lines
+   mark the steps.
 
 4 Electrical characteristics
 ----------------------------
@@ -264,7 +264,9 @@ highest corner of the run, and its spectrum.
 .. figure:: quiet_supply.png
    :width: 100%
 
-   Figure 2. QUIET_CAPTION
+   Figure 2. VDDD pin current and spectrum of the |quiet_word|, from the
+   read bench's |read_run|. The red line marks the -3 dB point that
+   corner_mhz of the bench's measurements returns.
 
 The model gives the same corner from the closed-form MORAC relations, with
 K_p, V_tp and C_L fitted at each corner.
@@ -286,12 +288,14 @@ VALID marks the firing of the latches.
 .. figure:: read_fast.png
    :width: 100%
 
-   Figure 3. READ_FAST_CAPTION
+   Figure 3. Word 1 of the fast walk, checkerboard pattern, from the read
+   bench's |read_run|. The right-hand panels show the BLR crossing.
 
 .. figure:: read_quiet.png
    :width: 100%
 
-   Figure 4. READ_QUIET_CAPTION
+   Figure 4. Word 1 of the quiet walk, checkerboard pattern, from the read
+   bench's |read_run|. The right-hand panels show the BLR crossing.
 
 The core bench of the drawn core saves the strobe and the held latch inputs.
 Figure 5 shows them for an intact and a blown cell.
@@ -299,7 +303,9 @@ Figure 5 shows them for an intact and a blown cell.
 .. figure:: core_strobe.png
    :width: 100%
 
-   Figure 5. CORE_CAPTION
+   Figure 5. Strobe, latch output Q and held differential (HP less HN) of
+   the drawn core, reading an intact and a blown cell in a fast and a quiet
+   word, from the core bench's |core_run|.
 
 7 Bias start-up
 ---------------
@@ -325,7 +331,10 @@ Table 5).
 .. figure:: energy_by_pin.png
    :width: 100%
 
-   Figure 6. ENERGY_CAPTION
+   Figure 6. Energy of each quiet word by analog supply pin, both patterns,
+   from the read bench's |read_run|. The split is taken with energy_pj of the
+   bench's measurements, and the sum of the pins matches the energy that the
+   bench printed for every word within 0.006 pJ.
 
 .. include:: energy_table.rst
 
@@ -389,3 +398,5 @@ The items below stand open in the project's list of open items
 list by doc/table.py.
 
 .. include:: open_items.rst
+
+.. include:: figure_notes.rst

@@ -396,6 +396,39 @@ def write_energy_table(means, read, run_folder, revision, path, table=9):
     print(f"wrote {path}")
 
 
+def ohm_text(value):
+    for scale, unit in ((1e6, "Mohm"), (1e3, "kohm"), (1, "ohm")):
+        if value >= scale:
+            return f"{value / scale:g} {unit}"
+    return f"{value:g} ohm"
+
+
+def run_text(run_folder, bench_folder, revision):
+    """Words naming a bench run, its configuration, revision, corner, fuses and netlists."""
+    corner, _, fuse = bench_folder.name.partition("_rblown_")
+    extracted, schematic = read_cells(bench_folder / "cells.spice")
+    netlists = (f"on the extracted {', '.join(extracted)} and the schematic {', '.join(schematic)}" if extracted
+                else "on the schematic")
+    return (f"run {bench_folder.name} of ``signoff run signoff/{run_folder.name}.toml`` in "
+            f"{checkout_path(run_folder)} of revision {revision}, at {corner}"
+            f"{f' with {ohm_text(float(fuse))} blown fuses' if fuse else ''}, {netlists}")
+
+
+def write_notes(notes, run_folder, revision, path):
+    """Generated substitutions that the figure captions of the datasheet use."""
+    lines = [
+        ".. " + "=" * 77,
+        ".. figure_notes.rst  Generated figure captions, do not edit",
+        ".. " + "=" * 77,
+        ".. Written by doc/plots.py (make datasheet-plots) from the runs in",
+        f".. {checkout_path(run_folder)} of revision {revision}.",
+        "",
+    ]
+    lines += [f".. |{name}| replace:: {text}" for name, text in notes.items()]
+    path.write_text("\n".join(lines) + "\n")
+    print(f"wrote {path}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Datasheet figures from a sign-off run")
     parser.add_argument("run", help="folder of a whole sign-off run of signoff/wolra.toml")
@@ -408,8 +441,10 @@ def main():
     revision = git_revision(run_folder)
 
     read = ReadRun(run_folder / "spec/read" / arguments.read)
+    notes = {"read_run": run_text(run_folder, read.folder, revision)}
     quiet = plot_quiet_supply(read, run_folder, revision, out)
-    print(f"quiet supply: {quiet}")
+    notes["quiet_word"] = (f"quiet word {quiet['word']} of the {quiet['pattern']} pattern, whose VDDD corner of "
+                           f"{quiet['corner_mhz']:.2f} MHz is the highest of the run's sixteen quiet words")
     plot_read(read, run_folder, revision, out, quiet=False)
     plot_read(read, run_folder, revision, out, quiet=True)
     plot_timing(read, run_folder, revision, out)
@@ -419,7 +454,11 @@ def main():
     print("bias start-up: " + (f"{len(bias)} raw files, not plotted" if bias else "the bench writes no waveform"))
     if arguments.core:
         core_folder = Path(arguments.core)
-        plot_core(core_folder / "spec/core_read" / arguments.read, core_folder, git_revision(core_folder), out)
+        core_revision = git_revision(core_folder)
+        core_read = core_folder / "spec/core_read" / arguments.read
+        plot_core(core_read, core_folder, core_revision, out)
+        notes["core_run"] = run_text(core_folder, core_read, core_revision)
+    write_notes(notes, run_folder, revision, out / "figure_notes.rst")
     return 0
 
 

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "doc"))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
-from plots import PlotError, columns_of_row, printed_words, run_vdd, spectrum, spectrum_corner_mhz
+from plots import PlotError, columns_of_row, ohm_text, printed_words, run_vdd, spectrum, spectrum_corner_mhz
 from test_measure import gaussian_corner_mhz
 from wolra_measure import corner_mhz, read_raw
 
@@ -66,3 +66,9 @@ def test_vdd_of_the_run(tmp_path):
     (tmp_path / "run.sp").write_text("* run at ss_cold\n.param rblown=5000.0\n")
     with pytest.raises(PlotError):
         run_vdd(tmp_path)
+
+
+def test_fuse_values_in_words():
+    assert ohm_text(5000.0) == "5 kohm"
+    assert ohm_text(1e7) == "10 Mohm"
+    assert ohm_text(300.0) == "300 ohm"

@@ -52,8 +52,8 @@ The block diagram is shown below.
 ------
 
 The pins of the IP are listed in Table 1. The sequencer is built from the
-kit's sky130_fd_sc_hd cells and takes the SoC's digital supply through their
-own supply pins.
+kit's sky130_fd_sc_hd cells, whose supply pins (VPWR and VGND) are not
+listed.
 
 .. list-table:: Table 1. Pins
    :header-rows: 1

@@ -330,11 +330,12 @@ def render(runs, first_table=1):
     ]
     table = first_table
     runs_text = " and ".join(f"``signoff run signoff/{run.name}.toml`` ({run.shown}, revision "
-                             f"{run.revision}, verdict {run.report['verdict']})" for run in runs)
+                             f"{run.revision}, ended SIGNOFF {run.report['verdict']})" for run in runs)
     out.append(f"The figures below come from {runs_text}. Min and max are taken over every corner and "
                f"swept value of a row, and typ is the value at {TYPICAL}, or its range where a row sweeps a "
                "parameter there. The column From gives the netlists that the bench read, as listed in "
-               f"Table {first_table + 3}. The specification's rows are listed in Table {table}.\n")
+               f"Table {first_table + 3}. The rows of the specification and of the project are listed in "
+               f"Table {table}.\n")
     lines = [(name, figure_text(low), typical_text(typical), figure_text(high), unit, limit, source, status, run.name)
              for run in runs for name, low, typical, high, unit, limit, source, status in run.rows()]
     out.append(list_table(f"Table {table}. Rows of the specification and the project", ("Row", "Min", "Typ", "Max",

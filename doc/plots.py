@@ -175,7 +175,9 @@ def plot_quiet_supply(read, run_folder, revision, out):
     """VDDD pin current of the quiet word with the highest corner, and its spectrum."""
     corners = [(value, pattern, index) for pattern in range(len(PATTERNS))
                for index, value in enumerate(read.corners(pattern))]
-    value, pattern, index = max(corners)
+    value = max(corner[0] for corner in corners)
+    _, pattern, index = next(corner for corner in corners if corner[0] == value)
+    sharing = sum(corner[0] == value for corner in corners)
     wave = read.waves[pattern]
     time = vector(wave, "time")
     supply = -vector(wave, "i(vvddd)")
@@ -197,7 +199,7 @@ def plot_quiet_supply(read, run_folder, revision, out):
     right.axhline(-3, color="0.4", linestyle=":", linewidth=1)
     right.axvline(value, color="tab:red", linewidth=1)
     right.axvline(10, color="0.2", linestyle="--", linewidth=1)
-    right.annotate(f"-3 dB at {value:.2f} MHz", (value, -3), (value + 2, -12), color="tab:red", fontsize=9,
+    right.annotate(f"-3 dB at {value:.2f} MHz", (value, -3), (value + 12, -25), color="tab:red", fontsize=9,
                    arrowprops={"arrowstyle": "-", "color": "tab:red"})
     right.text(10.3, -45, "10 MHz limit", fontsize=8, color="0.2")
     right.set_ylim(-50, 3)
@@ -208,7 +210,8 @@ def plot_quiet_supply(read, run_folder, revision, out):
     footer(figure, run_folder, read.folder, revision)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, out / "quiet_supply.png")
-    return {"pattern": PATTERNS[pattern], "word": index, "corner_mhz": value}
+    return {"pattern": PATTERNS[pattern], "word": index, "corner_mhz": value, "words": len(corners),
+            "sharing": sharing}
 
 
 def columns_of_row(row):
@@ -443,8 +446,10 @@ def main():
     read = ReadRun(run_folder / "spec/read" / arguments.read)
     notes = {"read_run": run_text(run_folder, read.folder, revision)}
     quiet = plot_quiet_supply(read, run_folder, revision, out)
+    shared = f", reached by {quiet['sharing']} of them" if quiet["sharing"] > 1 else ""
     notes["quiet_word"] = (f"quiet word {quiet['word']} of the {quiet['pattern']} pattern, whose VDDD corner of "
-                           f"{quiet['corner_mhz']:.2f} MHz is the highest of the run's sixteen quiet words")
+                           f"{quiet['corner_mhz']:.2f} MHz is the highest of the run's {quiet['words']} quiet "
+                           f"words{shared}")
     plot_read(read, run_folder, revision, out, quiet=False)
     plot_read(read, run_folder, revision, out, quiet=True)
     plot_timing(read, run_folder, revision, out)

@@ -116,12 +116,15 @@ def read_cells(path):
             tuple(sorted({match[1] for match in found if not match[2]})))
 
 
-def bench_runs(folder, bench, corners):
-    """[(corner, {figure: value}, (extracted cells, schematic cells))] of every run of a bench."""
+def bench_runs(folder, bench, corners, deck=True):
+    """[(corner, {figure: value}, (extracted cells, schematic cells))] of every run of a bench.
+
+    A command bench reads no cell from the run's cells.spice, so its cells are None.
+    """
     runs = []
     for run in sorted((Path(folder) / "spec" / bench).glob("*/")):
         figures = {}
-        for log in ("run.log", "post.log"):
+        for log in ("run.log", "post.log", "command.log"):
             if (run / log).exists():
                 for line in read_text(run / log).splitlines():
                     match = FIGURE_LINE.match(line.strip())
@@ -129,7 +132,7 @@ def bench_runs(folder, bench, corners):
                         figures[match[1]] = number(match[2], f"{run / log}: {match[1]}")
         if not figures:
             raise TableError(f"{run}: no figure was printed")
-        cells = read_cells(run / "cells.spice") if (run / "cells.spice").exists() else None
+        cells = read_cells(run / "cells.spice") if deck else None
         runs.append((corner_of(run.name, corners), figures, cells))
     return runs
 
@@ -218,7 +221,7 @@ class Run:
         self.corners = [corner["name"] for corner in self.config["corner"]]
         if TYPICAL not in self.corners:
             raise TableError(f"configuration {self.name} has no {TYPICAL} corner")
-        self.benches = {bench["name"]: bench_runs(self.folder, bench["name"], self.corners)
+        self.benches = {bench["name"]: bench_runs(self.folder, bench["name"], self.corners, "command" not in bench)
                         for bench in self.config["bench"]}
 
     def rows(self):

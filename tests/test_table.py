@@ -205,3 +205,9 @@ def test_revision_outside_a_checkout_fails(tmp_path):
 
 def test_run_folder_is_named_from_its_checkout():
     assert checkout_path(CASE / "run") == Path("tests/cases/table/run")
+
+
+def test_deck_run_without_cells_fails(copy):
+    (copy / "spec/bias/tt/cells.spice").unlink()
+    with pytest.raises(TableError):
+        load(copy)

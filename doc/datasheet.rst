@@ -268,8 +268,9 @@ highest corner of the run, and its spectrum.
    read bench's |read_run|. The red line marks the -3 dB point that
    corner_mhz of the bench's measurements returns.
 
-The model gives the same corner from the closed-form MORAC relations, with
-K_p, V_tp and C_L fitted at each corner.
+The real-number model of the read path is to give the same corner from the
+closed-form MORAC relations, with K_p, V_tp and C_L fitted at each corner,
+and row model_agreement compares it with the extracted transistors at tt.
 
 .. Model figure: replace the paragraph below with the model's quiet corner
 .. at tt, its run, and its error against the extracted transistors.
@@ -383,8 +384,9 @@ with end dummies. The assembled core is shown in Figure 7.
 .. figure:: wolra_core_layout.png
    :width: 100%
 
-   Figure 7. Assembled core, drawn by ``make plot`` from build/layout.
-   The assembly itself is not judged by any configuration.
+   Figure 7. Assembled core, drawn by ``make plot`` (layout/plot_core.py)
+   from the layout scripts of revision 7dc037b. The assembly itself is not
+   judged by any configuration.
 
 The leaves are listed in Table 11.
 

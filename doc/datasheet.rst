@@ -388,9 +388,44 @@ with end dummies. The assembled core is shown in Figure 7.
    from the layout scripts of revision 7dc037b. The assembly itself is not
    judged by any configuration.
 
-The leaves are listed in Table 11.
+The leaves are listed in Table 11 with the sizes that their scripts draw.
+The wiring capacitance and the DRC and LVS results come from ``signoff run
+signoff/wolra_core.toml`` in the whole CI run of revision d4ae992.
 
-LEAF_TABLE
+.. list-table:: Table 11. Drawn leaves
+   :header-rows: 1
+   :widths: 20 22 16 16 26
+
+   * - Leaf
+     - Size (um)
+     - Area (um2)
+     - Wiring (fF)
+     - DRC, LVS
+   * - wolra_col
+     - 5.00 x 75.85
+     - 386.1
+     - 99.0
+     - pass
+   * - wolra_refcol
+     - 15.00 x 82.85
+     - 1244.8
+     - 125.4
+     - pass
+   * - wolra_sa
+     - 10.0 x 28.1
+     - 281.0
+     - 67.5
+     - pass
+   * - wolra_strobe
+     - 19.4 x 16.3
+     - 316.2
+     - 59.2
+     - pass
+   * - wolra_wldrv
+     - 25.5 x 10.0
+     - 255.0
+     - 58.4
+     - pass
 
 10 Open items
 -------------

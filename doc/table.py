@@ -171,8 +171,8 @@ def summarize(pairs):
 
 
 def unit_of(figure):
-    suffix = figure.rsplit("_", 1)[-1]
-    return SUFFIX_UNITS.get(suffix, "")
+    words = figure.split("_")
+    return "bits" if "errors" in words else SUFFIX_UNITS.get(words[-1], "")
 
 
 def source_of(runs, bench, config):

@@ -11,7 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "doc"))
-from table import Run, TableError, checkout_path, git_revision, render, render_pending, summarize
+from table import Run, TableError, checkout_path, git_revision, render, render_pending, summarize, unit_of
 
 CASE = ROOT / "tests/cases/table"
 CONFIG = CASE / "config.toml"
@@ -211,3 +211,10 @@ def test_deck_run_without_cells_fails(copy):
     (copy / "spec/bias/tt/cells.spice").unlink()
     with pytest.raises(TableError):
         load(copy)
+
+
+def test_units_from_figure_names():
+    assert unit_of("latency_fast_ns") == "ns"
+    assert unit_of("errors_fast") == "bits"
+    assert unit_of("quiet_hf_pct") == "%"
+    assert unit_of("route_violations") == ""

@@ -101,7 +101,7 @@ def load_values(folder):
 def corner_of(name, corners):
     """The corner at the start of a run's where text or folder name."""
     for corner in sorted(corners, key=len, reverse=True):
-        if name == corner or name.startswith(corner + " ") or name.startswith(corner + "_"):
+        if name.startswith(corner) and (name == corner or not name[len(corner)].isalnum()):
             return corner
     raise TableError(f"{name!r} names none of the corners {corners}")
 
@@ -192,12 +192,21 @@ def source_of(runs, bench, config):
     return "extracted" if any(extracted for extracted, _ in cells) else "schematic"
 
 
+def status_word(item):
+    """A report item's status, marked open where the pending list holds it."""
+    word = STATUS_WORDS.get(item.get("status"), item.get("status", "unknown"))
+    text = item.get("text", "")
+    if "there is no [[bench]]" in text:
+        word = "not built"
+    return f"{word} (open)" if "[open:" in text else word
+
+
 def row_status(row, report):
     """Status of a row as the report gives it."""
     spec = report["checks"]["spec"]
     for item in spec.get("items", []):
         if item.get("name") == row["name"]:
-            return STATUS_WORDS.get(item.get("status"), item.get("status", "unknown"))
+            return status_word(item)
     for note in spec.get("notes", []):
         match = STRETCH_NOTE.match(note)
         if match and match[1] == row["name"]:
@@ -255,9 +264,8 @@ class Run:
                     mark = source_of(self.benches.get(bench, []), bench, self.config)
                     if mark not in sources:
                         sources.append(mark)
-            status = items[goal["figure"]].get("status")
             lines.append((goal["figure"], value, limit_text(goal), " and ".join(sources) or "-",
-                          STATUS_WORDS.get(status, status)))
+                          status_word(items[goal["figure"]])))
         return lines
 
     def printed(self):

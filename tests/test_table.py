@@ -11,7 +11,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "doc"))
-from table import Run, TableError, checkout_path, git_revision, render, render_pending, summarize, unit_of
+from table import (Run, TableError, checkout_path, corner_of, git_revision, render, render_pending, status_word,
+                   summarize, unit_of)
 
 CASE = ROOT / "tests/cases/table"
 CONFIG = CASE / "config.toml"
@@ -218,3 +219,21 @@ def test_units_from_figure_names():
     assert unit_of("errors_fast") == "bits"
     assert unit_of("quiet_hf_pct") == "%"
     assert unit_of("route_violations") == ""
+
+
+def test_corners_of_where_texts_and_folders():
+    corners = ["tt", "ss_cold", "ss"]
+    assert corner_of("ss_cold, sigma of 40 samples", corners) == "ss_cold"
+    assert corner_of("ss_cold sample 17", corners) == "ss_cold"
+    assert corner_of("ss_cold_rblown_5000.0", corners) == "ss_cold"
+    assert corner_of("ss rblown=5000.0", corners) == "ss"
+    assert corner_of("tt", corners) == "tt"
+    with pytest.raises(TableError):
+        corner_of("ttx", corners)
+
+
+def test_open_and_unbuilt_items():
+    assert status_word({"status": "pass", "text": "0 bits (at most 0)"}) == "met"
+    assert status_word({"status": "fail", "text": "31.05 (at most 30) [open: over budget]"}) == "missed (open)"
+    assert status_word({"status": "fail", "text": "there is no [[bench]] named model yet [open: later]"}) == \
+        "not built (open)"

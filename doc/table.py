@@ -19,7 +19,7 @@ FIGURE_LINE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
 CELL_LINE = re.compile(r"^\* (\w+)(, extracted by Magic)?$")
 STRETCH_NOTE = re.compile(r"^stretch row (\w+), (\w+)")
 SUFFIX_UNITS = {"ns": "ns", "us": "us", "ps": "ps", "mhz": "MHz", "pj": "pJ", "mv": "mV", "ua": "uA",
-                "na": "nA", "nw": "nW", "pct": "%", "ohm": "ohm", "errors": "bits"}
+                "na": "nA", "nw": "nW", "pct": "%", "ohm": "ohm", "errors": "bits", "ff": "fF"}
 STATUS_WORDS = {"pass": "met", "fail": "missed"}
 
 # Command benches read no extracted netlist, so their source is named here.
@@ -108,10 +108,11 @@ def corner_of(name, corners):
 
 def read_cells(path):
     """(extracted cells, schematic cells) of a run's cells.spice."""
-    found = [CELL_LINE.match(line) for line in read_text(path).splitlines()]
+    text = read_text(path)
+    found = [CELL_LINE.match(line) for line in text.splitlines()]
     found = [match for match in found if match]
-    if not found:
-        raise TableError(f"{path}: names no cell")
+    if not found and not text.startswith("* The cells of bench"):
+        raise TableError(f"{path}: names no cell and is not a list of a bench's cells")
     return (tuple(sorted({match[1] for match in found if match[2]})),
             tuple(sorted({match[1] for match in found if not match[2]})))
 
@@ -176,7 +177,8 @@ def unit_of(figure):
 
 
 def source_of(runs, bench, config):
-    """Source mark of a bench: extracted, schematic, the command bench's own, or - where it is not built."""
+    """Source mark of a bench: extracted, schematic, devices (kit devices only), the command bench's own, or -
+    where it is not built."""
     kind = next((entry for entry in config["bench"] if entry["name"] == bench), None)
     if kind is None:
         return "-"
@@ -189,6 +191,8 @@ def source_of(runs, bench, config):
     cells = {run[2] for run in runs if run[2] is not None}
     if not cells:
         raise TableError(f"bench {bench}: no run lists its cells")
+    if not any(extracted or schematic for extracted, schematic in cells):
+        return "devices"
     return "extracted" if any(extracted for extracted, _ in cells) else "schematic"
 
 
@@ -315,8 +319,8 @@ def figure_text(value):
 def typical_text(typical):
     if typical is None:
         return "-"
-    low, high = typical
-    return figure_text(low) if low == high else f"{figure_text(low)} to {figure_text(high)}"
+    low, high = (figure_text(value) for value in typical)
+    return low if low == high else f"{low} to {high}"
 
 
 def list_table(title, header, widths, lines):
@@ -368,8 +372,8 @@ def render(runs, first_table=1):
     table += 1
 
     out.append("A bench marked extracted reads the drawn leaves from their layouts, with wiring capacitance, "
-               "and every other leaf from its schematic. The netlists of each bench are listed in "
-               f"Table {table}.\n")
+               "and every other leaf from its schematic. A bench marked devices simulates devices of the kit and "
+               f"no cell of the project. The netlists of each bench are listed in Table {table}.\n")
     lines = [(bench, ", ".join(extracted) or "none", ", ".join(schematic) or "none", run.name)
              for run in runs for bench, extracted, schematic in run.netlists()]
     out.append(list_table(f"Table {table}. Netlists of the benches", ("Bench", "Extracted", "Schematic", "Run"),

@@ -237,3 +237,17 @@ def test_open_and_unbuilt_items():
     assert status_word({"status": "fail", "text": "31.05 (at most 30) [open: over budget]"}) == "missed (open)"
     assert status_word({"status": "fail", "text": "there is no [[bench]] named model yet [open: later]"}) == \
         "not built (open)"
+
+
+def test_bench_of_kit_devices_only(copy):
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        (copy / f"spec/bias/{corner}/cells.spice").write_text("* The cells of bench bias")
+    rows = by_name(load(copy).rows())
+    assert rows["bias_startup"][5] == "devices"
+
+
+def test_typical_range_only_where_the_printed_values_differ():
+    from table import typical_text
+    assert typical_text((1.00001, 1.00002)) == "1"
+    assert typical_text((4.0, 4.2)) == "4 to 4.2"
+    assert typical_text(None) == "-"

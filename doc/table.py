@@ -346,7 +346,7 @@ def render(runs, first_table=1):
     table = first_table
     runs_text = " and ".join(f"``signoff run signoff/{run.name}.toml`` ({run.shown}, revision "
                              f"{run.revision}, ended SIGNOFF {run.report['verdict']})" for run in runs)
-    out.append(f"The figures below come from {runs_text}. Min and max are taken over every corner and "
+    out.append(f"The figures below come from {runs_text}. Min and max are taken over every corner, sample and "
                f"swept value of a row, and typ is the value at {TYPICAL}, or its range where a row sweeps a "
                "parameter there. The column From gives the netlists that the bench read, as listed in "
                f"Table {first_table + 3}. The rows of the specification and of the project are listed in "

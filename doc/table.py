@@ -202,7 +202,7 @@ def status_word(item):
     text = item.get("text", "")
     if "there is no [[bench]]" in text:
         word = "not built"
-    return f"{word} (open)" if "[open:" in text else word
+    return f"{word} (open)" if item.get("pending") or "[open:" in text else word
 
 
 def row_status(row, report):

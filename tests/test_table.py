@@ -235,6 +235,7 @@ def test_corners_of_where_texts_and_folders():
 def test_open_and_unbuilt_items():
     assert status_word({"status": "pass", "text": "0 bits (at most 0)"}) == "met"
     assert status_word({"status": "fail", "text": "31.05 (at most 30) [open: over budget]"}) == "missed (open)"
+    assert status_word({"status": "fail", "text": "31.05 (at most 30)", "pending": "over budget"}) == "missed (open)"
     assert status_word({"status": "fail", "text": "there is no [[bench]] named model yet [open: later]"}) == \
         "not built (open)"
 

@@ -307,7 +307,8 @@ Figure 5 shows them for an intact and a blown cell.
 
    Figure 5. Strobe, latch output Q and held differential (HP less HN) of
    the drawn core, reading an intact and a blown cell in a fast and a quiet
-   word, from the core bench's |core_run|.
+   word, from the core bench's |core_run|. The core bench includes the
+   schematic wolra_bias and wolra_predrv itself.
 
 7 Bias start-up
 ---------------
@@ -391,7 +392,8 @@ with end dummies. The assembled core is shown in Figure 7.
 
 The leaves are listed in Table 11 with the sizes that their scripts draw.
 The wiring capacitance and the DRC and LVS results come from ``signoff run
-signoff/wolra_core.toml`` in the whole CI run of revision d4ae992.
+signoff/wolra_core.toml`` in the whole CI run of revision 7dc037b, which
+ended SIGNOFF PASS.
 
 .. list-table:: Table 11. Drawn leaves
    :header-rows: 1

@@ -63,8 +63,8 @@ def source_text(folder):
     extracted, schematic = read_cells(folder / "cells.spice")
     if not extracted:
         return "schematic"
-    short = [" ".join(cell.removeprefix("wolra_") for cell in cells) or "none" for cells in (extracted, schematic)]
-    return f"extracted {short[0]}, schematic {short[1]}"
+    short = [" ".join(cell.removeprefix("wolra_") for cell in cells) for cells in (extracted, schematic)]
+    return f"extracted {short[0]}" + (f", schematic {short[1]}" if schematic else "")
 
 
 def footer(figure, run_folder, bench_folder, revision):
@@ -410,8 +410,9 @@ def run_text(run_folder, bench_folder, revision):
     """Words naming a bench run, its configuration, revision, corner, fuses and netlists."""
     corner, _, fuse = bench_folder.name.partition("_rblown_")
     extracted, schematic = read_cells(bench_folder / "cells.spice")
-    netlists = (f"on the extracted {', '.join(extracted)} and the schematic {', '.join(schematic)}" if extracted
-                else "on the schematic")
+    netlists = f"on the extracted {', '.join(extracted)}" if extracted else "on the schematic"
+    if extracted and schematic:
+        netlists += f" and the schematic {', '.join(schematic)}"
     return (f"run {bench_folder.name} of ``signoff run signoff/{run_folder.name}.toml`` in "
             f"{checkout_path(run_folder)} of revision {revision}, at {corner}"
             f"{f' with {ohm_text(float(fuse))} blown fuses' if fuse else ''}, {netlists}")

@@ -373,7 +373,8 @@ def render(runs, first_table=1):
 
     out.append("A bench marked extracted reads the drawn leaves from their layouts, with wiring capacitance, "
                "and every other leaf from its schematic. A bench marked devices simulates devices of the kit and "
-               f"no cell of the project. The netlists of each bench are listed in Table {table}.\n")
+               f"no cell of the project. The netlists that sign-off supplies to each bench are listed in Table {table}, "
+               "and a deck can include further netlists itself.\n")
     lines = [(bench, ", ".join(extracted) or "none", ", ".join(schematic) or "none", run.name)
              for run in runs for bench, extracted, schematic in run.netlists()]
     out.append(list_table(f"Table {table}. Netlists of the benches", ("Bench", "Extracted", "Schematic", "Run"),

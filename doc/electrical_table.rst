@@ -1,0 +1,515 @@
+.. =============================================================================
+.. electrical_table.rst  Generated electrical table, do not edit
+.. =============================================================================
+.. Written by doc/table.py (make datasheet-table) from the sign-off runs
+.. wolra of revision 7dc037b (OPEN), wolra_core of revision 7dc037b (PASS). Edit the generator, not this file.
+
+The figures below come from ``signoff run signoff/wolra.toml`` (build/signoff/wolra, revision 7dc037b, ended SIGNOFF OPEN) and ``signoff run signoff/wolra_core.toml`` (build/signoff/wolra_core, revision 7dc037b, ended SIGNOFF PASS). Min and max are taken over every corner, sample and swept value of a row, and typ is the value at tt, or its range where a row sweeps a parameter there. The column From gives the netlists that the bench read, as listed in Table 8. The rows of the specification and of the project are listed in Table 5.
+
+.. list-table:: Table 5. Rows of the specification and the project
+   :header-rows: 1
+   :widths: 18 9 12 9 6 12 10 12 10
+
+   * - Row
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - From
+     - Status
+     - Run
+   * - read_typical
+     - 0
+     - 0
+     - 0
+     - bits
+     - at most 0
+     - extracted
+     - met
+     - wolra
+   * - read_corners
+     - 0
+     - 0
+     - 0
+     - bits
+     - at most 0
+     - extracted
+     - met
+     - wolra
+   * - fast_latency
+     - 4.125
+     - 5.545 to 5.677
+     - 8.541
+     - ns
+     - at most 60
+     - extracted
+     - met
+     - wolra
+   * - quiet_corner
+     - 5.125
+     - 5.25 to 5.375
+     - 5.5
+     - MHz
+     - at most 10
+     - extracted
+     - met
+     - wolra
+   * - quiet_corner_stretch
+     - 5.125
+     - 5.25 to 5.375
+     - 5.5
+     - MHz
+     - at most 5
+     - extracted
+     - missed (stretch)
+     - wolra
+   * - quiet_energy
+     - 14.27
+     - 14.27 to 18.1
+     - 18.1
+     - pJ
+     - at most 30
+     - extracted
+     - met
+     - wolra
+   * - sequencer_energy
+     - 12.95
+     - 12.95
+     - 12.95
+     - pJ
+     - reported
+     - flow
+     - measured (stretch)
+     - wolra
+   * - leakage
+     - 9.029
+     - -
+     - 9.029
+     - nA
+     - at most 200
+     - extracted
+     - met
+     - wolra
+   * - sequencer_leakage
+     - 2856
+     - 2856
+     - 2856
+     - nW
+     - reported
+     - flow
+     - measured (stretch)
+     - wolra
+   * - bitline_differential
+     - 131.1
+     - -
+     - 209.4
+     - mV
+     - at least 0
+     - extracted
+     - met
+     - wolra
+   * - latch_offset_sigma
+     - 9.299
+     - -
+     - 9.299
+     - mV
+     - reported
+     - extracted
+     - measured (stretch)
+     - wolra
+   * - bias_startup
+     - 0.511
+     - 0.6315
+     - 0.7182
+     - us
+     - at most 2
+     - schematic
+     - met
+     - wolra
+   * - intact_fuse
+     - 142.9
+     - 182.5
+     - 225.1
+     - ohm
+     - at most 300
+     - devices
+     - met
+     - wolra
+   * - model_agreement
+     - -
+     - -
+     - -
+     - %
+     - at most 20
+     - -
+     - not built (open)
+     - wolra
+   * - sequencer_bench
+     - -
+     - -
+     - -
+     - -
+     - at most 0
+     - -
+     - not built (open)
+     - wolra
+   * - sequencer_reset
+     - -
+     - -
+     - -
+     - -
+     - at most 0
+     - -
+     - not built (open)
+     - wolra
+   * - flow_route
+     - 0
+     - 0
+     - 0
+     - -
+     - at most 0
+     - flow
+     - met
+     - wolra
+   * - flow_setup_slow
+     - 1.213
+     - 1.213
+     - 1.213
+     - ns
+     - at least 0
+     - flow
+     - met
+     - wolra
+   * - flow_hold_slow
+     - 0.7516
+     - 0.7516
+     - 0.7516
+     - ns
+     - at least 0
+     - flow
+     - met
+     - wolra
+   * - flow_setup_fast
+     - 8.494
+     - 8.494
+     - 8.494
+     - ns
+     - at least 0
+     - flow
+     - met
+     - wolra
+   * - flow_hold_fast
+     - 0.2045
+     - 0.2045
+     - 0.2045
+     - ns
+     - at least 0
+     - flow
+     - met
+     - wolra
+   * - column_typical
+     - 0
+     - 0
+     - 0
+     - bits
+     - at most 0
+     - extracted
+     - met
+     - wolra
+   * - uniform_words
+     - 0
+     - 0
+     - 0
+     - bits
+     - at most 0
+     - extracted
+     - met
+     - wolra
+   * - strobe_order
+     - 307
+     - 415
+     - 626
+     - ps
+     - at least 50
+     - extracted
+     - met
+     - wolra
+   * - bias_powerdown
+     - 0.02516
+     - 0.02977
+     - 0.06506
+     - nA
+     - at most 10
+     - schematic
+     - met
+     - wolra
+   * - quiet_pins
+     - 5.25
+     - 5.375
+     - 5.625
+     - MHz
+     - at most 10
+     - extracted
+     - met
+     - wolra
+   * - quiet_bounce
+     - 2.227
+     - 4.329 to 4.331
+     - 5.332
+     - mV
+     - at most 10
+     - extracted
+     - met
+     - wolra
+   * - bitline_ratio
+     - 0.02823
+     - 0.02823
+     - 0.2773
+     - %
+     - at most 0.5
+     - extracted
+     - met
+     - wolra
+   * - core_read
+     - 0
+     - 0
+     - 0
+     - bits
+     - at most 0
+     - extracted
+     - met
+     - wolra_core
+
+The goals, which combine the figures of rows, are listed in Table 6.
+
+.. list-table:: Table 6. Goals
+   :header-rows: 1
+   :widths: 30 10 14 16 14 12
+
+   * - Goal
+     - Value
+     - Limit
+     - From
+     - Status
+     - Run
+   * - quiet_energy_all_pins_pj
+     - 31.05
+     - at most 30
+     - extracted and flow
+     - missed (open)
+     - wolra
+   * - differential_over_offset_sigma
+     - 14.1
+     - at least 5
+     - extracted
+     - met
+     - wolra
+
+The benches also print figures that no row judges. They are listed in Table 7.
+
+.. list-table:: Table 7. Printed figures
+   :header-rows: 1
+   :widths: 30 10 14 10 8 12 12
+
+   * - Figure
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - From
+     - Run
+   * - read.bl_precharged_pct
+     - 99.6
+     - 100
+     - 100
+     - %
+     - extracted
+     - wolra
+   * - read.errors_fast
+     - 0
+     - 0
+     - 0
+     - bits
+     - extracted
+     - wolra
+   * - read.errors_quiet
+     - 0
+     - 0
+     - 0
+     - bits
+     - extracted
+     - wolra
+   * - read.quiet_ground_mhz
+     - 5.25
+     - 5.375
+     - 5.5
+     - MHz
+     - extracted
+     - wolra
+   * - read.quiet_hf_pct
+     - 99.12
+     - 99.34 to 99.35
+     - 99.44
+     - %
+     - extracted
+     - wolra
+   * - read.wl_to_dstb_ns
+     - 50
+     - 50
+     - 50
+     - ns
+     - extracted
+     - wolra
+   * - column_mc.common_fast
+     - 0.1915
+     - 0.2835
+     - 0.3802
+     - -
+     - extracted
+     - wolra
+   * - column_mc.common_quiet
+     - 0.489
+     - 0.5948
+     - 0.7062
+     - -
+     - extracted
+     - wolra
+   * - latch_mc.energy_pj
+     - 0.1627
+     - -
+     - 0.1639
+     - pJ
+     - extracted
+     - wolra
+   * - bias_startup.ibias_ua
+     - 1.554
+     - 1.99
+     - 2.604
+     - uA
+     - schematic
+     - wolra
+   * - bias_startup.istart_na
+     - 0.001731
+     - 0.002236
+     - 0.003761
+     - nA
+     - schematic
+     - wolra
+   * - bias_startup.iunit_ua
+     - 0.5767
+     - 0.7473
+     - 0.9888
+     - uA
+     - schematic
+     - wolra
+   * - fuse.ref_ohm
+     - 1282
+     - 1468
+     - 1650
+     - ohm
+     - devices
+     - wolra
+   * - uniform.source_line_mv
+     - 15.97
+     - 24.47
+     - 27.23
+     - mV
+     - extracted
+     - wolra
+   * - ratio.bl_ff
+     - 133.9
+     - 137.8
+     - 142.1
+     - fF
+     - extracted
+     - wolra
+   * - ratio.bl_ns
+     - 15.18
+     - 17.36
+     - 18.72
+     - ns
+     - extracted
+     - wolra
+   * - ratio.blr_ns
+     - 15.22
+     - 17.35
+     - 18.68
+     - ns
+     - extracted
+     - wolra
+   * - ratio.error_pct
+     - -0.1832
+     - -0.02823
+     - 0.2773
+     - %
+     - extracted
+     - wolra
+   * - ratio.hold_margin_ns
+     - 0.863
+     - 4.008
+     - 5.505
+     - ns
+     - extracted
+     - wolra
+   * - core_read.differential_mv
+     - 253.7
+     - 357.8
+     - 399.6
+     - mV
+     - extracted
+     - wolra_core
+   * - core_read.latency_fast_ns
+     - 3.05
+     - 4.168 to 4.204
+     - 5.974
+     - ns
+     - extracted
+     - wolra_core
+
+A bench marked extracted reads the drawn leaves from their layouts, with wiring capacitance, and every other leaf from its schematic. A bench marked devices simulates devices of the kit and no cell of the project. The netlists that sign-off supplies to each bench are listed in Table 8, and a deck can include further netlists itself.
+
+.. list-table:: Table 8. Netlists of the benches
+   :header-rows: 1
+   :widths: 14 40 34 12
+
+   * - Bench
+     - Extracted
+     - Schematic
+     - Run
+   * - read
+     - wolra_col, wolra_refcol, wolra_sa, wolra_strobe, wolra_wldrv
+     - wolra_bias, wolra_decap, wolra_predrv
+     - wolra
+   * - leakage
+     - wolra_col, wolra_refcol, wolra_sa, wolra_strobe, wolra_wldrv
+     - wolra_bias, wolra_decap, wolra_predrv
+     - wolra
+   * - column_mc
+     - wolra_col, wolra_refcol, wolra_sa, wolra_strobe, wolra_wldrv
+     - wolra_bias, wolra_decap, wolra_predrv
+     - wolra
+   * - latch_mc
+     - wolra_sa, wolra_strobe
+     - none
+     - wolra
+   * - bias_startup
+     - none
+     - wolra_bias
+     - wolra
+   * - fuse
+     - none
+     - none
+     - wolra
+   * - uniform
+     - wolra_col, wolra_refcol, wolra_sa, wolra_strobe, wolra_wldrv
+     - wolra_bias, wolra_decap, wolra_predrv
+     - wolra
+   * - ratio
+     - wolra_col, wolra_refcol, wolra_sa, wolra_strobe
+     - none
+     - wolra
+   * - core_read
+     - wolra_col, wolra_refcol, wolra_sa, wolra_strobe, wolra_wldrv
+     - none
+     - wolra_core

@@ -316,17 +316,23 @@ Figure 5 shows them for an intact and a blown cell.
 The beta-multiplier bias has a start-up leg, and the bias start-up bench
 gives EN as the 10 us supply ramp reaches 1.62 V. Its figure settle_us runs
 from EN until the quiet starving current stays within 10% of that of a
-reference bias held conducting from the start. The bench prints its figures
-and saves no waveform, so no start-up figure is drawn. Its figures are listed
-in Tables 5 and 7 (rows bias_startup and bias_powerdown, and the printed
-figures of bias_startup).
+reference bias held conducting from the start. Figure 6 shows the start-up
+at tt, and Tables 5 and 7 list the figures at every corner (rows
+bias_startup and bias_powerdown, and the printed figures of bias_startup).
+
+.. figure:: bias_startup.png
+   :width: 100%
+
+   Figure 6. Supply ramp, EN, VBN and the quiet starving current of a
+   replica mirror against a reference bias held conducting, from the bias
+   start-up bench's |bias_run|.
 
 8 Energy per word
 -----------------
 
 The energy of a quiet word on the analog pins is the integral of V times I
 of VDDD, VDDS and VDDA over the word, and the row quiet_energy takes the
-mean of the eight words of the worst pattern at tt. Figure 6 splits every
+mean of the eight words of the worst pattern at tt. Figure 7 splits every
 quiet word by pin, and Table 9 gives the means. The sequencer's share comes
 from the flow's power analysis of one quiet walk (row sequencer_energy in
 Table 5).
@@ -334,7 +340,7 @@ Table 5).
 .. figure:: energy_by_pin.png
    :width: 100%
 
-   Figure 6. Energy of each quiet word by analog supply pin, both patterns,
+   Figure 7. Energy of each quiet word by analog supply pin, both patterns,
    from the read bench's |read_run|. The split is taken with energy_pj of the
    bench's measurements, and the sum of the pins matches the energy that the
    bench printed for every word within 0.006 pJ.
@@ -381,12 +387,12 @@ with the kit's device generators. BLR is drawn as three copies of the data
 track, and each data column carries dummy taps for its share of BLR's latch
 taps and detector and a metal3 plate for the latch's input routing, to hold
 the capacitance ratio. The latch's input pair is a common centroid (ABBA)
-with end dummies. The assembled core is shown in Figure 7.
+with end dummies. The assembled core is shown in Figure 8.
 
 .. figure:: wolra_core_layout.png
    :width: 100%
 
-   Figure 7. Assembled core, drawn by ``make plot`` (layout/plot_core.py)
+   Figure 8. Assembled core, drawn by ``make plot`` (layout/plot_core.py)
    from the layout scripts of revision 7dc037b. The assembly itself is not
    judged by any configuration.
 

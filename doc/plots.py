@@ -374,6 +374,27 @@ def plot_core(folder, run_folder, revision, out):
     save(figure, out / "core_strobe.png")
 
 
+def plot_bias(folder, run_folder, revision, out):
+    """Supply ramp, EN and the quiet starving current against its conducting reference."""
+    wave = read_raw(folder / "bias_startup.raw")
+    time = vector(wave, "time") * 1e6
+    figure, axes = plt.subplots(2, 1, figsize=SIZE, sharex=True, gridspec_kw={"height_ratios": [1, 1.3]})
+    axes[0].plot(time, vector(wave, "vdda"), linewidth=1, label="VDDA (die side)")
+    axes[0].plot(time, vector(wave, "en"), linewidth=1, label="EN")
+    axes[0].plot(time, vector(wave, "vbn"), linewidth=1, label="VBN")
+    axes[0].set_ylabel("V")
+    axes[1].plot(time, vector(wave, "i(vq)") * 1e6, linewidth=1, label="starving current")
+    axes[1].plot(time, vector(wave, "i(vqh)") * 1e6, "k--", linewidth=1, label="reference bias, held conducting")
+    axes[1].set_ylabel("uA")
+    axes[1].set_xlabel("time (us)")
+    for axis in axes:
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=7, loc="upper left")
+    footer(figure, run_folder, folder, revision)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, out / "bias_startup.png")
+
+
 def write_energy_table(means, read, run_folder, revision, path, table=9):
     """Generated table of the mean quiet-word energy by pin."""
     lines = [
@@ -456,8 +477,9 @@ def main():
     plot_timing(read, run_folder, revision, out)
     means = plot_energy(read, run_folder, revision, out)
     write_energy_table(means, read, run_folder, revision, out / "energy_table.rst")
-    bias = sorted((run_folder / "spec/bias_startup").glob("*/*.raw"))
-    print("bias start-up: " + (f"{len(bias)} raw files, not plotted" if bias else "the bench writes no waveform"))
+    bias = run_folder / "spec/bias_startup/tt"
+    plot_bias(bias, run_folder, revision, out)
+    notes["bias_run"] = run_text(run_folder, bias, revision)
     if arguments.core:
         core_folder = Path(arguments.core)
         core_revision = git_revision(core_folder)

@@ -39,7 +39,10 @@ set keep = ( i(vvddd) i(vvdds) i(vvdda) i(vvss) vddd vdds vdda vss pre quiet arm
 + xtop.xarray.bl3 xtop.xarray.bl4 xtop.xarray.bl5 xtop.xarray.bl6
 + xtop.xarray.bl7 xtop.xarray.bl8 xtop.xarray.bl9 xtop.xarray.bl10
 + xtop.xarray.bl11 xtop.xarray.bl12 xtop.xarray.bl13 xtop.xarray.bl14
-+ xtop.xarray.bl15 xtop.xarray.blr xtop.vddsf )
++ xtop.xarray.bl15 xtop.xarray.blr xtop.vddsf xtop.xarray.wl0 xtop.xarray.wl1
++ xtop.xarray.wl2 xtop.xarray.wl3 xtop.xarray.wl4 xtop.xarray.wl5 xtop.xarray.wl6
++ xtop.xarray.wl7 xtop.xarray.pre_bf xtop.xarray.pre_bq xtop.xarray.hold
++ xtop.xarray.stb )
 save $keep
 tran 2n 7.6u
 write read_pattern0.raw

@@ -283,9 +283,9 @@ the transistors (row model_agreement) are not available.
 ----------------
 
 A fast word of the checkerboard pattern is shown in Figure 3 and a quiet word
-in Figure 4. The read bench does not save the word lines, HOLD or STB, so
-WL_EN, the sequencer's word-line enable, stands in for the word line, and
-VALID marks the firing of the latches.
+in Figure 4. Each shows the precharge gate line of its mode, the word line,
+HOLD and STB, then the bitlines with the BLR crossing enlarged, and the latch
+outputs with VALID and DSTB.
 
 .. figure:: read_fast.png
    :width: 100%

@@ -257,7 +257,9 @@ def plot_read(read, run_folder, revision, out, quiet):
     lines_zoom = figure.add_subplot(grid[0:2, 1])
     outputs_zoom = figure.add_subplot(grid[2, 1], sharex=lines_zoom)
 
-    controls = [("PRE", "pre"), (f"WL_EN{SHOWN_ROW}", f"wl_en{SHOWN_ROW}"), ("ARM", "arm")]
+    precharge = "PRE_BQ" if quiet else "PRE_BF"
+    controls = [(precharge, f"xtop.xarray.{precharge.lower()}"), (f"WL{SHOWN_ROW}", f"xtop.xarray.wl{SHOWN_ROW}"),
+                ("HOLD", "xtop.xarray.hold"), ("STB", "xtop.xarray.stb")]
     levels = [1.3 * (len(controls) - 1 - offset) for offset in range(len(controls))]
     for level, (label, name) in zip(levels, controls):
         controls_axis.plot(shown, vector(wave, name)[inside] / read.vdd + level, linewidth=1)

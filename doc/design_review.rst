@@ -15,8 +15,8 @@ it showed on the first-cut schematic. Figures marked tt come from
 ``signoff sim signoff/wolra.toml BENCH --corner tt`` on the schematic; the
 figures of the other corners come from the whole sign-off run of revision
 1637212 on the schematic, unless a row names another run. The rows T9 and T10 cite the whole sign-off run of revision d4ae992
-on the extracted core leaves. "Not run yet" names the step of the work that
-runs the case.
+on the extracted core leaves, and the sequencer bench figures of the rows R6,
+R9 and T6 come from the whole sign-off run of revision b3cda12.
 
 The first review found ten faults, listed in Table 1.
 

@@ -23,8 +23,10 @@ SUFFIX_UNITS = {"ns": "ns", "us": "us", "ps": "ps", "mhz": "MHz", "pj": "pJ", "m
 STATUS_WORDS = {"pass": "met", "fail": "missed"}
 
 # Command benches read no extracted netlist, so their source is named here.
-# A new command bench must be added before its run can be tabulated.
-COMMAND_SOURCES = {"flow": "flow", "model": "model", "seq_bench": "RTL", "seq_reset": "RTL"}
+# A new command bench must be added before its run can be tabulated. The
+# model bench prints the model's figures beside those of one quiet word of
+# the extracted driver and columns.
+COMMAND_SOURCES = {"flow": "flow", "model": "model and extracted", "seq_bench": "RTL", "seq_reset": "RTL"}
 
 
 class TableError(Exception):

@@ -224,7 +224,12 @@ signoff/pending.
 | `signoff sim signoff/wolra.toml BENCH --corner tt` | runs one bench at one corner |
 | `bash .ci/run` | the whole of CI: build, tests, sign-off, open items |
 
-The datasheet, doc/datasheet.rst, takes its tables and figures from a sign-off run through `make datasheet-table RUN=build/signoff/wolra` and `make datasheet-plots RUN=build/signoff/wolra` (which needs matplotlib).
+The datasheet, doc/datasheet.rst, takes its tables and figures from a
+whole sign-off run through `make datasheet-table RUN=build/signoff/wolra`
+and `make datasheet-plots RUN=build/signoff/wolra` (which needs matplotlib,
+not installed by CI because CI draws no figures). The committed tables and
+figures are generated files, made by doc/table.py and doc/plots.py from the
+run that their captions name.
 
 The whole CI run on a clean clone of revision d4ae992 (8 cores, with nothing
 else of the project running) took 6442 s of wall time and 771 minutes of CPU time (768 min 36 s user and 2 min 36 s system, as .ci/run prints), against the 30-minute aim, which
@@ -246,5 +251,5 @@ read bench is allowed 60 minutes a run. The last schematic CI run, of revision
 | crossings/ | the configuration of the crossing runs |
 | benches/ | ngspice decks, the read bench's post script and its measurements |
 | signoff/ | wolra.toml, wolra_core.toml, the locked limits and the list of open items |
-| doc/ | design review, crossing runs, the model, notes on design failures and the plot of the core |
+| doc/ | datasheet with its generated tables and figures and their scripts, the model, design review, crossing runs, notes on design failures |
 | tests/ | measurement, model and sequencer tests, the sequencer bench and reset test (seq/), the d_cosim width test (cosim/), cases/, faults/ |

@@ -132,8 +132,10 @@ error when a simulation, a fit or the model run fails.
 4 Figures
 ---------
 
-The table gives the figures of ``signoff sim signoff/wolra.toml model
---corner tt`` on the revision that introduced this page. The column
+The table gives the figures of the model bench at tt in the whole sign-off
+run of revision b3cda12, which are those of ``signoff sim
+signoff/wolra.toml model --corner tt`` on the revision that introduced this
+page. The column
 "Transistors" is the same run's extracted driver and columns with the
 schematic bias and precharge driver.
 
@@ -174,7 +176,8 @@ one, C_L = 597 fF, t_f = 48.6 ns (quiet) and 4.22 ns (fast), and gate charges
 of 35.3 fC (quiet) and 16.0 fC (fast).
 
 The same bench was run once at each of the other corners
-(``signoff sim ... --corner CORNER``, same revision). The row model_agreement
+(``signoff sim ... --corner CORNER``, same revision), and the whole sign-off
+run of revision b3cda12 gave the same figures. The row model_agreement
 holds at tt only, so the errors at the other corners are for information.
 quiet_word_line is the project row of section 7.
 

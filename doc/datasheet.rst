@@ -406,7 +406,8 @@ with end dummies. The assembled core is shown in Figure 8.
 The leaves are listed in Table 11 with the sizes that their scripts draw.
 The wiring capacitance and the DRC and LVS results come from ``signoff run
 signoff/wolra_core.toml`` in the whole CI run of revision 7dc037b, which
-ended SIGNOFF PASS.
+ended SIGNOFF PASS. The run of revision b3cda12, with the same layout
+scripts, also ended SIGNOFF PASS.
 
 .. list-table:: Table 11. Drawn leaves
    :header-rows: 1

@@ -70,7 +70,10 @@ The first review found ten faults, listed in Table 1.
        word after the three reworks of T8 and the word-line flag below. The
        word line now drops at VALID, which brings the analog pins from
        20.0 to 18.1 pJ at tt (read bench, 5 kohm). With both, the goal reads
-       30.3 pJ against 30 pJ and stands open in the pending list.
+       30.3 pJ against 30 pJ and stands open in the pending list. On the
+       extracted leaves with the read error output it reads 31.18 pJ
+       (18.22 pJ on the analog pins and 12.96 pJ in the flow, whole run of
+       revision b3cda12).
    * - R4
      - Latch kickback on a shared BLR pulls the intact margin below 5 sigma.
      - medium-high
@@ -293,8 +296,9 @@ recorded in the README repeats them at every corner.
      - Sequencer bench (``signoff sim signoff/wolra.toml seq_bench``), which
        holds VALID low for word 3 in one quiet and one fast walk:
        seq_bench.failures 0. The read bench prints the walks with RDERR set
-       (unread_reports): 0 in its run at tt with 5 kohm fuses after the
-       change, with read.errors 0.
+       (unread_reports): 0 in all ten read runs of the whole run of
+       revision b3cda12, with read.errors 0. The planted logic fault, an
+       error gate without BUSY, gave 5 failures.
    * - T7
      - The link had no contact heads, so the intact fuse missed the
        contacts' resistance, and each cell had its own return, so no

@@ -2,9 +2,9 @@
 .. electrical_table.rst  Generated electrical table, do not edit
 .. =============================================================================
 .. Written by doc/table.py (make datasheet-table) from the sign-off runs
-.. wolra of revision 7dc037b (OPEN), wolra_core of revision 7dc037b (PASS). Edit the generator, not this file.
+.. wolra of revision b3cda12 (OPEN), wolra_core of revision b3cda12 (PASS). Edit the generator, not this file.
 
-The figures below come from ``signoff run signoff/wolra.toml`` (build/signoff/wolra, revision 7dc037b, ended SIGNOFF OPEN) and ``signoff run signoff/wolra_core.toml`` (build/signoff/wolra_core, revision 7dc037b, ended SIGNOFF PASS). Min and max are taken over every corner, sample and swept value of a row, and typ is the value at tt, or its range where a row sweeps a parameter there. The column From gives the netlists that the bench read, as listed in Table 8. The rows of the specification and of the project are listed in Table 5.
+The figures below come from ``signoff run signoff/wolra.toml`` (build/signoff/wolra, revision b3cda12, ended SIGNOFF OPEN) and ``signoff run signoff/wolra_core.toml`` (build/signoff/wolra_core, revision b3cda12, ended SIGNOFF PASS). Min and max are taken over every corner, sample and swept value of a row, and typ is the value at tt, or its range where a row sweeps a parameter there. The column From gives the netlists that the bench read, as listed in Table 8. The rows of the specification and of the project are listed in Table 5.
 
 .. list-table:: Table 5. Rows of the specification and the project
    :header-rows: 1
@@ -65,18 +65,18 @@ The figures below come from ``signoff run signoff/wolra.toml`` (build/signoff/wo
      - missed (stretch)
      - wolra
    * - quiet_energy
-     - 14.27
-     - 14.27 to 18.1
-     - 18.1
+     - 14.21
+     - 14.21 to 18.22
+     - 18.22
      - pJ
      - at most 30
      - extracted
      - met
      - wolra
    * - sequencer_energy
-     - 12.95
-     - 12.95
-     - 12.95
+     - 12.96
+     - 12.96
+     - 12.96
      - pJ
      - reported
      - flow
@@ -92,9 +92,9 @@ The figures below come from ``signoff run signoff/wolra.toml`` (build/signoff/wo
      - met
      - wolra
    * - sequencer_leakage
-     - 2856
-     - 2856
-     - 2856
+     - 2936
+     - 2936
+     - 2936
      - nW
      - reported
      - flow
@@ -137,31 +137,31 @@ The figures below come from ``signoff run signoff/wolra.toml`` (build/signoff/wo
      - met
      - wolra
    * - model_agreement
-     - -
-     - -
-     - -
+     - 38.64
+     - 38.64
+     - 38.64
      - %
      - at most 20
-     - -
-     - not built (open)
+     - model and extracted
+     - missed (open)
      - wolra
    * - sequencer_bench
-     - -
-     - -
-     - -
+     - 0
+     - 0
+     - 0
      - -
      - at most 0
-     - -
-     - not built (open)
+     - RTL
+     - met
      - wolra
    * - sequencer_reset
-     - -
-     - -
-     - -
+     - 0
+     - 0
+     - 0
      - -
      - at most 0
-     - -
-     - not built (open)
+     - RTL
+     - met
      - wolra
    * - flow_route
      - 0
@@ -173,36 +173,36 @@ The figures below come from ``signoff run signoff/wolra.toml`` (build/signoff/wo
      - met
      - wolra
    * - flow_setup_slow
-     - 1.213
-     - 1.213
-     - 1.213
+     - 1.272
+     - 1.272
+     - 1.272
      - ns
      - at least 0
      - flow
      - met
      - wolra
    * - flow_hold_slow
-     - 0.7516
-     - 0.7516
-     - 0.7516
+     - 0.5668
+     - 0.5668
+     - 0.5668
      - ns
      - at least 0
      - flow
      - met
      - wolra
    * - flow_setup_fast
-     - 8.494
-     - 8.494
-     - 8.494
+     - 8.493
+     - 8.493
+     - 8.493
      - ns
      - at least 0
      - flow
      - met
      - wolra
    * - flow_hold_fast
-     - 0.2045
-     - 0.2045
-     - 0.2045
+     - 0.1922
+     - 0.1922
+     - 0.1922
      - ns
      - at least 0
      - flow
@@ -254,12 +254,21 @@ The figures below come from ``signoff run signoff/wolra.toml`` (build/signoff/wo
      - met
      - wolra
    * - quiet_bounce
-     - 2.227
-     - 4.329 to 4.331
-     - 5.332
+     - 2.228
+     - 4.328 to 4.329
+     - 5.333
      - mV
      - at most 10
      - extracted
+     - met
+     - wolra
+   * - quiet_word_line
+     - 98.26
+     - 99.91
+     - 99.99
+     - %
+     - at least 90
+     - model and extracted
      - met
      - wolra
    * - bitline_ratio
@@ -294,7 +303,7 @@ The goals, which combine the figures of rows, are listed in Table 6.
      - Status
      - Run
    * - quiet_energy_all_pins_pj
-     - 31.05
+     - 31.18
      - at most 30
      - extracted and flow
      - missed (open)
@@ -348,10 +357,17 @@ The benches also print figures that no row judges. They are listed in Table 7.
      - extracted
      - wolra
    * - read.quiet_hf_pct
-     - 99.12
+     - 99.11
      - 99.34 to 99.35
      - 99.44
      - %
+     - extracted
+     - wolra
+   * - read.unread_reports
+     - 0
+     - 0
+     - 0
+     - -
      - extracted
      - wolra
    * - read.wl_to_dstb_ns
@@ -451,6 +467,223 @@ The benches also print figures that no row judges. They are listed in Table 7.
      - 5.505
      - ns
      - extracted
+     - wolra
+   * - model.cl_ff
+     - 569.6
+     - 597.1
+     - 620.7
+     - fF
+     - model and extracted
+     - wolra
+   * - model.corner_mhz
+     - 5.75
+     - 7.625
+     - 8
+     - MHz
+     - model and extracted
+     - wolra
+   * - model.corner_pulse_error_pct
+     - 6.452
+     - 43.18
+     - 43.18
+     - %
+     - model and extracted
+     - wolra
+   * - model.corner_pulse_mhz
+     - 5.875
+     - 7.875
+     - 8.25
+     - MHz
+     - model and extracted
+     - wolra
+   * - model.corner_rule_error_pct
+     - 24.62
+     - 66.8
+     - 66.8
+     - %
+     - model and extracted
+     - wolra
+   * - model.corner_rule_fast_mhz
+     - 153.7
+     - 194.6
+     - 200.6
+     - MHz
+     - model and extracted
+     - wolra
+   * - model.corner_rule_mhz
+     - 6.685
+     - 9.174
+     - 9.658
+     - MHz
+     - model and extracted
+     - wolra
+   * - model.energy_fast_pj
+     - 1.516
+     - 1.963
+     - 2.471
+     - pJ
+     - model and extracted
+     - wolra
+   * - model.energy_quiet_pj
+     - 1.541
+     - 1.998
+     - 2.518
+     - pJ
+     - model and extracted
+     - wolra
+   * - model.i_p_quiet_ua
+     - 12.12
+     - 21.89
+     - 33.28
+     - uA
+     - model and extracted
+     - wolra
+   * - model.kp_fast_ua_v2
+     - 1004
+     - 1149
+     - 1322
+     - -
+     - model and extracted
+     - wolra
+   * - model.kp_ua_v2
+     - 54.57
+     - 63.67
+     - 72.74
+     - -
+     - model and extracted
+     - wolra
+   * - model.latency_fast_ns
+     - 4.9
+     - 5.62
+     - 7.35
+     - ns
+     - model and extracted
+     - wolra
+   * - model.latency_quiet_ns
+     - 82.96
+     - 100.1
+     - 129.7
+     - ns
+     - model and extracted
+     - wolra
+   * - model.qg_fast_fc
+     - 13.08
+     - 15.97
+     - 19.09
+     - -
+     - model and extracted
+     - wolra
+   * - model.qg_quiet_fc
+     - 28.65
+     - 35.33
+     - 42.54
+     - -
+     - model and extracted
+     - wolra
+   * - model.ramp_delay_fast_ns
+     - -0.078
+     - 0.154
+     - 0.482
+     - ns
+     - model and extracted
+     - wolra
+   * - model.ramp_delay_quiet_ns
+     - 3.708
+     - 4.919
+     - 6.355
+     - ns
+     - model and extracted
+     - wolra
+   * - model.t_psl_quiet_ns
+     - 52.41
+     - 67.6
+     - 92.76
+     - ns
+     - model and extracted
+     - wolra
+   * - model.t_tw_quiet_ns
+     - 100.9
+     - 118.6
+     - 151.8
+     - ns
+     - model and extracted
+     - wolra
+   * - model.tf_fast_ns
+     - 4.215
+     - 4.215
+     - 4.958
+     - ns
+     - model and extracted
+     - wolra
+   * - model.tf_quiet_ns
+     - 34.35
+     - 48.59
+     - 53.16
+     - ns
+     - model and extracted
+     - wolra
+   * - model.transistor_corner_mhz
+     - 5
+     - 5.5
+     - 7.75
+     - MHz
+     - model and extracted
+     - wolra
+   * - model.transistor_energy_quiet_pj
+     - 1.577
+     - 2.068
+     - 2.604
+     - pJ
+     - model and extracted
+     - wolra
+   * - model.transistor_i_p_quiet_ua
+     - 12.01
+     - 21.18
+     - 31.28
+     - uA
+     - model and extracted
+     - wolra
+   * - model.transistor_latency_fast_ns
+     - 3.637
+     - 4.686
+     - 6.809
+     - ns
+     - model and extracted
+     - wolra
+   * - model.transistor_latency_quiet_ns
+     - 77.58
+     - 93.82
+     - 121.7
+     - ns
+     - model and extracted
+     - wolra
+   * - model.transistor_t_psl_quiet_ns
+     - 51.63
+     - 62.43
+     - 72.98
+     - ns
+     - model and extracted
+     - wolra
+   * - model.transistor_t_tw_quiet_ns
+     - 98.52
+     - 117.2
+     - 142.2
+     - ns
+     - model and extracted
+     - wolra
+   * - model.vtp_fast_v
+     - 0.6293
+     - 0.7819
+     - 0.8883
+     - -
+     - model and extracted
+     - wolra
+   * - model.vtp_v
+     - 0.8756
+     - 0.9707
+     - 1.032
+     - -
+     - model and extracted
      - wolra
    * - core_read.differential_mv
      - 253.7

@@ -57,26 +57,23 @@ The sequencer's ports are listed below.
 ## 1 Results
 
 The figures below come from the whole sign-off run `signoff run
-signoff/wolra.toml` that .ci/run made on a clean clone of revision d4ae992.
+signoff/wolra.toml` that .ci/run made on a clean clone of revision b3cda12.
 In that run the five drawn leaves of the core (wolra_col, wolra_refcol,
 wolra_sa, wolra_strobe and wolra_wldrv) were extracted from their Magic
 layouts with their wiring capacitance (parasitics "c") and the bias, the
 precharge driver and the decoupling were simulated from their schematics, so
 the column "From" reads extracted for every bench that holds a drawn leaf.
 The mismatch rows also keep the schematic figures of the run of revision
-1637212. The sequencer's figures come from the gate-level flow (routed
-netlist, kit Liberty), and none comes from the model. signoff labels its
-rows "met on the schematic" whenever any leaf is simulated from a schematic.
-Corners are those of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V,
-0 C, high passives), ff_hot (1.98 V, 70 C, low passives), sf_hot (1.62 V,
-70 C, low passives) and fs_cold (1.62 V, 0 C, high passives).
-
-The run ended SIGNOFF FAIL, because the fuse bench probed the select source
-by a name that the extracted column does not have (intact_fuse: "no such
-vector"). The bench now measures the link with its heads and one reference
-resistor as devices of the drawn sizes, and `signoff sim` of it at the five
-corners gave the intact_fuse figures below (revision after d4ae992); the
-whole run was not repeated.
+1637212. The sequencer's energy, leakage and slack come from the gate-level
+flow (routed netlist, kit Liberty), its bench and reset test from the RTL in
+Icarus, and the model's figures from the model bench, which fits the model
+and reads one quiet word of the extracted driver and columns in the same
+run. signoff labels its rows "met on the schematic" whenever any leaf is
+simulated from a schematic. Corners are those of the specification: tt
+(1.8 V, 27 C), ss_cold (1.62 V, 0 C, high passives), ff_hot (1.98 V, 70 C,
+low passives), sf_hot (1.62 V, 70 C, low passives) and fs_cold (1.62 V, 0 C,
+high passives). The datasheet (doc/datasheet.rst) gives every row and
+printed figure with its minimum, typical and maximum over the corners.
 
 "Worst" is the worst value over the row's corners and its fuse values (5 kohm
 and 10 Mohm blown fuses where the row sets them). The worst intact fuse of
@@ -89,46 +86,62 @@ every read bench is 300 ohm or more.
 | fast_latency | read.latency_fast_ns | 60 ns | 8.54 ns | ss_cold | extracted | met |
 | quiet_corner | read.quiet_corner_mhz | 10 MHz | 5.50 MHz | ff_hot | extracted | met |
 | quiet_corner_stretch | read.quiet_corner_mhz | 5 MHz | 5.50 MHz | ff_hot | extracted | missed (stretch) |
-| quiet_energy | read.energy_quiet_pj, analog pins | 30 pJ | 18.1 pJ | tt | extracted | met |
-| sequencer_energy | flow.energy_quiet_pj | reported | 12.96 pJ | tt Liberty | flow, `signoff sim` | measured |
-| quiet_energy_all_pins_pj | goal, analog pins and sequencer | 30 pJ | 31.06 pJ | tt | extracted and flow | missed |
+| quiet_energy | read.energy_quiet_pj, analog pins | 30 pJ | 18.22 pJ | tt | extracted | met |
+| sequencer_energy | flow.energy_quiet_pj | reported | 12.96 pJ | tt Liberty | flow | measured |
+| quiet_energy_all_pins_pj | goal, analog pins and sequencer | 30 pJ | 31.18 pJ | tt | extracted and flow | missed |
 | leakage | leakage.analog_na | 200 nA | 9.03 nA | ff_hot | extracted | met |
-| sequencer_leakage | flow.leakage_nw | reported | 2936 nW | fast Liberty | flow, `signoff sim` | measured |
+| sequencer_leakage | flow.leakage_nw | reported | 2936 nW | fast Liberty | flow | measured |
 | bitline_differential | column_mc.differential_mv, 40 samples | 0 mV | 131.1 mV (schematic 136.5 mV) | ss_cold | extracted | met |
 | latch_offset_sigma | latch_mc.offset_mv, 40 samples | reported | 9.30 mV (schematic 4.63 mV) | ss_cold | extracted | measured |
 | differential_over_offset_sigma | goal | 5 | 14.1 (schematic 29.5) | ss_cold | extracted | met |
 | bias_startup | bias_startup.settle_us | 2 us | 0.72 us | fs_cold | schematic | met |
-| intact_fuse | fuse.intact_ohm, link with heads | 300 ohm | 225 ohm | ss_cold | drawn sizes, `signoff sim` | met |
-| flow_route | flow.route_violations | 0 | 0 | flow | flow, `signoff sim` | met |
-| flow_setup_slow, flow_hold_slow | flow slack, 5% derate | 0 ns | 1.272, 0.567 ns | slow Liberty | flow, `signoff sim` | met |
-| flow_setup_fast, flow_hold_fast | flow slack, 5% derate | 0 ns | 8.493, 0.192 ns | fast Liberty | flow, `signoff sim` | met |
-| sequencer_bench | seq_bench.failures | 0 | 0 | RTL, Icarus | logic, `signoff sim` | met |
-| sequencer_reset | seq_reset.unknown_outputs | 0 | 0 | RTL, Icarus | logic, `signoff sim` | met |
+| intact_fuse | fuse.intact_ohm, link with heads | 300 ohm | 225 ohm | ss_cold | kit devices of the drawn sizes | met |
+| model_agreement | model.corner_error_pct | 20% | 38.6% (model 7.63 MHz, transistors 5.50 MHz) | tt | model and extracted | missed |
+| sequencer_bench | seq_bench.failures | 0 | 0 | | RTL, Icarus | met |
+| sequencer_reset | seq_reset.unknown_outputs | 0 | 0 | | RTL, Icarus | met |
+| flow_route | flow.route_violations | 0 | 0 | flow | flow | met |
+| flow_setup_slow, flow_hold_slow | flow slack, 5% derate | 0 ns | 1.272, 0.567 ns | slow Liberty | flow | met |
+| flow_setup_fast, flow_hold_fast | flow slack, 5% derate | 0 ns | 8.493, 0.192 ns | fast Liberty | flow | met |
 | column_typical (project) | column_mc.errors | 0 bits | 0 | tt | extracted | met |
 | uniform_words (project) | uniform.errors, all-intact and all-blown words | 0 bits | 0 | all five corners | extracted | met |
 | strobe_order (project) | column_mc.tail_margin_ps | 50 ps | 307 ps | ff_hot | extracted | met |
 | bias_powerdown (project) | bias_startup.ileak_na | 10 nA | 0.065 nA | sf_hot | schematic | met |
-| quiet_pins (project) | read.quiet_pins_mhz, VDDS and VSS pins | 10 MHz | 5.63 MHz | ss_cold, 5 kohm | extracted | met |
-| quiet_bounce (project) | read.quiet_bounce_mv, die-side nodes | 10 mV | 5.33 mV | ff_hot, 5 kohm | extracted | met |
+| quiet_pins (project) | read.quiet_pins_mhz, VDDS and VSS pins | 10 MHz | 5.63 MHz | ss_cold and fs_cold, 5 kohm | extracted | met |
+| quiet_bounce (project) | read.quiet_bounce_mv, die-side nodes | 10 mV | 5.33 mV | ff_hot | extracted | met |
 | bitline_ratio (project) | ratio.error_abs_pct | 0.5% | 0.28% | sf_hot | extracted | met |
+| quiet_word_line (project) | model.transistor_wl_end_pct, word line when its input falls | 90% | 98.3% | ss_cold | extracted | met |
 | core_read (wolra_core.toml) | core_read.errors | 0 bits | 0 | all five corners | extracted | met (SIGNOFF PASS) |
 
 The latch offset sigma doubled on the extracted latch, whose DA and DB
 wiring differ by 19% (4.96 against 4.11 fF); it was not traced further.
 
-The real-number model is built (doc/model.rst) but misses its agreement
-row at tt, 38.6% against 20%, after three recorded attempts, so
-model_agreement stands in signoff/pending with the energy goal and the
-planted drain-side fuse fault, which no row catches. The planted bias
-fault and the planted layout fault (the three BLR tracks strapped at every
-row, 1.44 to 1.93% ratio error) were caught in the same run. The sequencer's slow and fast
-Liberty are the kit's ss_n40C_1v60 and ff_100C_1v95, which bracket the
-specification's temperature range.
+The real-number model misses its agreement row at tt after three recorded
+attempts (doc/failures/model-corner-agreement.rst). Its fitted pulse agrees
+with the transistors within 9% in peak time, width and height, but the
+transistor spectrum lies within 0.7 dB of the -3 dB line from 5.5 to
+7.6 MHz, and about 110 fC drawn at the input edges, which the model leaves
+out, moves the measured corner from 7.63 to 5.50 MHz. At the other corners
+the error is 3.2 to 15.0% (doc/model.rst). The model's energy covers the
+word-line drive only (2.00 pJ against 2.07 pJ on the transistors at tt).
+
+Four faults are planted, each a patch in tests/faults/ applied to a copy.
+In the faults check of the same run, four were caught: the start-up leg of
+the bias footed on ENB (bias_powerdown, 63 to 140 uA with EN low), the three
+BLR tracks strapped at every row in the layout (bitline_ratio, 1.44 to
+1.93%), the bias's VBN diode drawn at W=4, which moves the model's quiet
+corner at tt from 7.63 to 6.00 MHz (quiet_word_line, 77.1% at ss_cold), and
+the sequencer's error gate without BUSY (sequencer_bench, 5 failures). The
+fuse moved to the drain side of the select device lowers the column bench's
+held differential at tt from 223.0 to 135.0 mV but reads every bit, so no
+row catches it, and it stands in signoff/pending. The sequencer's slow and fast Liberty are the kit's ss_n40C_1v60 and
+ff_100C_1v95, which bracket the specification's temperature range.
 
 The benches also print figures that no row judges. Those below come from
 the schematic run of revision 1637212 and were not read again on the
-extracted leaves, except that the quiet corner of the VSS pin
-(quiet_ground_mhz) read 5.25 to 5.50 MHz over the extracted read runs.
+extracted leaves, except that over the ten extracted read runs of revision
+b3cda12 the quiet corner of the VSS pin (quiet_ground_mhz) read 5.25 to
+5.50 MHz, WL_EN to DSTB 50.0 ns and quiet_hf_pct 99.1 to 99.4%. The
+datasheet lists every printed figure of that run.
 
 | Figure | tt | Range over the corners |
 |---|---|---|
@@ -148,13 +161,15 @@ and 60% on VSS (10 Mohm fuses), read from the runs' raw files. The block benches
 of the ranges, outside CI (doc/crossings.rst).
 
 The logs of the read and leakage benches carry d_cosim's message "XSPICE time
-is behind vtime" (6 to 15 times in each of the ten read runs, 100 in all,
-and once in the leakage run): ngspice rejected an analog step after the
+is behind vtime" (in the whole run of revision d4ae992, 6 to 15 times in
+each of the ten read runs, 100 in all, and once in the leakage run; in that
+of b3cda12, 6 to 18 times a read run, 137 in all): ngspice rejected an analog step after the
 Verilated sequencer had been run up to a CLK edge up to 0.7 ns ahead, and
 Verilator cannot step back. In each of the 100 windows of the read runs,
 read from their raw files, VALID and D[15:0] stay still within 2 ns and an
 output due at that edge (ARM, WL_EN, PRE or DSTB) does switch; the window of
-the leakage run was not read.
+the leakage run and the windows of the run of b3cda12 were not read. Every
+read run of b3cda12 read all its words correctly.
 
 The Verilator shim that vlnggen builds into the d_cosim library tests output
 bit i of a port as (1 << i), a shift of a 32-bit int. In a port of 33 bits
@@ -231,12 +246,16 @@ not installed by CI because CI draws no figures). The committed tables and
 figures are generated files, made by doc/table.py and doc/plots.py from the
 run that their captions name.
 
-The whole CI run on a clean clone of revision d4ae992 (8 cores, with nothing
-else of the project running) took 6442 s of wall time and 771 minutes of CPU time (768 min 36 s user and 2 min 36 s system, as .ci/run prints), against the 30-minute aim, which
-is missed: one read run on the extracted leaves takes about 28 minutes of CPU
-time (7 min 9 s on the schematic at tt), and a column_mc sample about 7. The
-read bench is allowed 60 minutes a run. The last schematic CI run, of revision
-1637212, took 1461 s.
+The whole CI run on a clean clone of revision b3cda12 (8 cores, with
+nothing else of the project running) took 6899 s of wall time and 828
+minutes of CPU time (825 min 3 s user and 2 min 50 s system, as .ci/run
+prints), against the 30-minute aim, which is missed: one read run on the
+extracted leaves takes about 28 minutes of CPU time (7 min 9 s on the
+schematic at tt), and a column_mc sample about 7. The read bench is allowed
+60 minutes a run. The run of d4ae992 took 6442 s, and the last schematic CI
+run, of revision 1637212, took 1461 s. Later revisions change only
+documents, the open items' wording and the generated tables and figures of
+the datasheet.
 
 ## 4 Layout of the project
 

@@ -254,8 +254,8 @@ extracted leaves takes about 28 minutes of CPU time (7 min 9 s on the
 schematic at tt), and a column_mc sample about 7. The read bench is allowed
 60 minutes a run. The run of d4ae992 took 6442 s, and the last schematic CI
 run, of revision 1637212, took 1461 s. Later revisions change only
-documents, the open items' wording and the generated tables and figures of
-the datasheet.
+documents, the open items' wording, the source mark of the model bench in
+doc/table.py, and the datasheet's tables and figures generated from that run.
 
 ## 4 Layout of the project
 

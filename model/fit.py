@@ -14,9 +14,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+from read_post import QUIET_PERIOD
 from wolra_measure import MeasureError, corner_mhz, crossings, energy_pj, integrate, level_at, read_raw, vector
 
-QUIET_PERIOD = 500e-9
 FAST_INPUT = 12.5e-9
 QUIET_START = 100e-9
 QUIET_INPUT = 150e-9
@@ -303,8 +303,10 @@ def main():
     word_line = vector(wave, "wl0")
     fast_fall, fast_start = gate_ramp(time, vector(wave, "xdrv.gpf"), vdd, FAST_INPUT, 62e-9)
     quiet_fall, quiet_start = gate_ramp(time, vector(wave, "xdrv.gpq"), vdd, QUIET_INPUT, QUIET_INPUT_FALL)
-    fast_input = crossings(time, vector(wave, "in"), vdd / 2, True)[0]
-    quiet_input = crossings(time, vector(wave, "in"), vdd / 2, True)[1]
+    input_rises = crossings(time, vector(wave, "in"), vdd / 2, True)
+    if len(input_rises) < 2:
+        raise MeasureError("the word-line input rises fewer than twice")
+    fast_input, quiet_input = input_rises[:2]
 
     # Load from the charge of the quiet rise, which need not be complete
     swing = level_at(time, word_line, QUIET_INPUT_FALL) - level_at(time, word_line, QUIET_INPUT)

@@ -167,20 +167,11 @@ def test_missing_values_fail(copy):
         load(copy)
 
 
-def test_garbled_figure_fails(copy):
-    (copy / "spec/bias/tt/run.log").write_text("settle_us = 0.6x3\n")
-    with pytest.raises(TableError):
-        load(copy)
-
-
-def test_nan_figure_fails(copy):
-    (copy / "spec/bias/tt/run.log").write_text("settle_us = nan\n")
-    with pytest.raises(TableError):
-        load(copy)
-
-
-def test_run_without_figures_fails(copy):
-    (copy / "spec/bias/tt/run.log").write_text("Doing analysis at TEMP = 27.000000\n")
+@pytest.mark.parametrize("log", ["settle_us = 0.6x3\n", "settle_us = nan\n",
+                                 "Doing analysis at TEMP = 27.000000\n"],
+                         ids=["garbled", "nan", "no_figures"])
+def test_unreadable_run_log_fails(copy, log):
+    (copy / "spec/bias/tt/run.log").write_text(log)
     with pytest.raises(TableError):
         load(copy)
 

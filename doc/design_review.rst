@@ -343,7 +343,7 @@ recorded in the README repeats them at every corner.
      - Ratio bench, project row bitline_ratio (0.5% at every corner): -0.70%
        at tt on the schematic, +10.18% on the first extraction, and an absolute error of 0.03 to 0.28% (worst sf_hot)
        over the five corners in the whole sign-off run. column_mc on the
-       extracted leaves, 40 samples at ss_cold: no error, smallest differential 131.1 mV, 14.1 times the extracted latch's offset sigma of 9.30 mV (goal 5); on the schematic 136.5 mV and 29.5 times (revision 1637212). The planted
+       extracted leaves, 40 samples at ss_cold: no error, smallest differential 131.1 mV, 14.1 times the extracted latch's offset sigma of 9.30 mV (goal 5); on the schematic 136.5 mV (revision 1637212). The planted
        layout fault (the three BLR tracks strapped at every row) moves the
        ratio by about +1.75% and is caught by bitline_ratio (faults check of that run: 1.44 to 1.93% over the five corners).
    * - T10

@@ -5,7 +5,7 @@
 SHELL      := /bin/bash
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/home
-LEAVES     := wolra_bias wolra_wldrv wolra_predrv wolra_col wolra_refcol wolra_sa wolra_strobe wolra_decap
+LEAVES     := wolra_bias wolra_wldrv wolra_predrv wolra_col wolra_refcol wolra_sa wolra_strobe wolra_decap wolra_damp
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlist cosim layout model check read flow seq-bench seq-reset datasheet-plots datasheet-table clean

@@ -100,6 +100,7 @@ CKP    kvbp   vss    0.3p
 set num_threads=1
 save time v(vdda) v(en) v(vbn) i(VQ) i(VQH) i(VRA) i(VKA) @m.xdut.xm7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm6.msky130_fd_pr__nfet_01v8[id]
 tran 2n 20u 0 5n
+rusage all
 write bias_startup.raw v(vdda) v(en) v(vbn) i(VQ) i(VQH)
 
 * reference and final values

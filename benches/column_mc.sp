@@ -45,8 +45,12 @@ vwl_en7 wl_en7 0 0
 * 1e12 ohm to ground (under 2 pA) so that Newton converges. With the VDDS
 * decoupling the supplies no longer ring, and at the default chgtol of 10 fC
 * the step control let one 0.5 ns step cover the whole quiet strobe event, so
-* trtol=1 and chgtol=0.1 fC keep the small strobe and latch nodes resolved.
-.option klu trtol=1 rshunt=1e12 chgtol=1e-16
+* trtol=1 and chgtol=1 fC keep the small strobe and latch nodes resolved.
+* Against 0.1 fC (nominal runs at tt, ss_cold and ff_hot, with wolra_damp)
+* 1 fC moved the held differential by +0.15%, +0.32% and +0.14% and the tail
+* margin by 0, 0 and -1 ps, with 10 to 12% fewer time points; trtol=7 lost
+* the quiet strobe event (64 to 93 mV, tail margin -371 to -425 ps).
+.option klu trtol=1 rshunt=1e12 chgtol=1e-15
 
 .control
 set num_threads=1
@@ -70,6 +74,7 @@ save half xtop.xarray.stb xtop.xarray.hold xtop.xarray.xsa0.holdb
 + xtop.xarray.xsa14.hp xtop.xarray.xsa14.hn
 + xtop.xarray.xsa15.hp xtop.xarray.xsa15.hn
 tran 2n 2.8u
+rusage all
 
 * Words in order, with their rows and the end of their word-line pulses
 compose row values 0 1 0

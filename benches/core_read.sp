@@ -163,10 +163,12 @@ set filetype=binary
 set keep = ( wl_en0 arm q valid xcore.stb xcore.xsa.hp xcore.xsa.hn )
 save $keep
 tran 2n 2.5u
+rusage all
 write core_intact.raw
 alterparam blown = 1
 reset
 save $keep
 tran 2n 2.5u
+rusage all
 write core_blown.raw
 .endc

@@ -24,6 +24,7 @@ xrefres srcr 0 0 sky130_fd_pr__res_high_po W=0.69 L=2.0
 set num_threads=1
 save src srcr vfl#branch
 tran 1n 200n
+rusage all
 meas tran vlink avg v(src) from=150n to=200n
 meas tran ilink avg i(vfl) from=150n to=200n
 meas tran vref avg v(srcr) from=150n to=200n

@@ -75,6 +75,7 @@ alterparam vdiff = $lo
 reset
 save $keep
 tran 5p 20n
+rusage all
 let half = v(vsupply)[0]/2
 meas tran qlow find v(q) at=15.5n
 let qlowbit = qlow gt half
@@ -85,6 +86,7 @@ alterparam vdiff = $hi
 reset
 save $keep
 tran 5p 20n
+rusage all
 let half = v(vsupply)[0]/2
 meas tran qhigh find v(q) at=15.5n
 meas tran charge integ i(vsup) from=10n to=20n

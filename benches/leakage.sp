@@ -32,6 +32,7 @@ save i(vvddd) i(vvdds) i(vvdda) vddd en xtop.xarray.pre_bf xtop.xarray.pre_bq
 + xtop.xarray.wl0 xtop.xarray.wl1 xtop.xarray.wl2 xtop.xarray.wl3
 + xtop.xarray.wl4 xtop.xarray.wl5 xtop.xarray.wl6 xtop.xarray.wl7
 tran 2n 1.0035m 0 1u
+rusage all
 meas tran ivddd avg i(vvddd) from=0.9035m to=1.0035m
 meas tran ivdds avg i(vvdds) from=0.9035m to=1.0035m
 meas tran ivdda avg i(vvdda) from=0.9035m to=1.0035m

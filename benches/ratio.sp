@@ -76,6 +76,7 @@ iblr blr 0 pwl(0 0 120n 0 121n 15u)
 set num_threads=1
 save bl blr top hold
 tran 0.1n 200n
+rusage all
 let high = 0.95 * v(top)[0]
 let low  = 0.60 * v(top)[0]
 let mid  = 0.5 * v(top)[0]

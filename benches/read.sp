@@ -45,10 +45,12 @@ set keep = ( i(vvddd) i(vvdds) i(vvdda) i(vvss) vddd vdds vdda vss pre quiet arm
 + xtop.xarray.stb )
 save $keep
 tran 2n 7.6u
+rusage all
 write read_pattern0.raw
 alterparam pattern = 1
 reset
 save $keep
 tran 2n 7.6u
+rusage all
 write read_pattern1.raw
 .endc

@@ -54,6 +54,7 @@ vwl_en7 wl_en7 0 0
 set num_threads=1
 save half valid d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 sl0 vss
 tran 2n 2.8u
+rusage all
 
 * Words in order: word-line start, end of the pulse and the value every bit
 * must read (a blown cell reads 1)

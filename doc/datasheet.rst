@@ -23,7 +23,9 @@ the 16 StrongARM latches holds its bitline and its own tap of BLR through a
 pass pair. The latches are then fired from a replica of their hold inverter,
 so every latch compares two held nodes and the strobe tracks the discharge in
 both modes. The latches and the strobe run from VDDS through wolra_decap, an
-on-die MIM filter, so their supply spikes close on the die.
+on-die MIM filter, so their supply spikes close on the die. wolra_damp,
+MIM capacitance behind 25 ohm from VDDD to VSS, damps the ring of the
+drivers' supply against the package.
 
 A SystemVerilog sequencer walks the eight words, drops the word line as soon
 as VALID reports that the latches have fired, and presents each word on DOUT
@@ -45,6 +47,7 @@ The block diagram is shown below.
      QUIET -----------------------------^        wolra_col x16 (BL[15:0]) -+--> wolra_sa x16 --> D[15:0]
                                                  wolra_refcol (BLR) -------+--> wolra_strobe --> HOLD, STB, VALID
                                                  wolra_decap (VDDS to VDDSF for the latches and strobe)
+                                                 wolra_damp (VDDD to VSS, damped decoupling)
      CLK, RST_N, EN_IN, QUIET_IN, START --> wolra_seq --> EN, QUIET, PRE, WL_EN[7:0], ARM
                                                       --> DOUT[15:0], DSTB, WADDR[2:0], BUSY
 
@@ -67,7 +70,8 @@ listed.
      - Bias supply
    * - VDDD
      - supply
-     - Word-line and precharge drivers and the bitline precharge
+     - Word-line and precharge drivers and the bitline precharge, damped on
+       the die by wolra_damp
    * - VDDS
      - supply
      - Sense latches and strobe, through the on-die filter wolra_decap

@@ -20,6 +20,9 @@
 
 xbias VDDA VSS EN VBN VBP wolra_bias
 
+* The drivers' supply is damped on the die, so that no edge rings the package
+xdamp VDDD VSS wolra_damp
+
 * Latches and strobe run from VDDSF, so their spikes close on the die
 xdecaps VDDS VDDSF VSS wolra_decap
 

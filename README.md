@@ -11,7 +11,9 @@ each StrongARM latch hold its bitline and its own tap of the reference
 bitline, and then fires the 16 latches from a replica of their hold inverter,
 so each latch compares two held nodes and the strobe tracks the discharge in
 both modes. The latches and the strobe run from VDDS through wolra_decap, an
-on-die MIM filter, so their spikes close on the die. A SystemVerilog
+on-die MIM filter, so their spikes close on the die, and wolra_damp, MIM
+capacitance behind 25 ohm from VDDD to VSS, damps the ring of the drivers'
+supply against the package. A SystemVerilog
 sequencer walks the eight words and shifts them out; it drops the word line
 as soon as VALID says that the latches have fired.
 
@@ -28,6 +30,7 @@ raised-cosine (MORAC) pulse with its corner below 10 MHz.
   QUIET -----------------------------^        wolra_col x16 (BL[15:0]) --+--> wolra_sa x16 --> D[15:0]
                                               wolra_refcol (BLR) --------+--> wolra_strobe --> HOLD, STB, VALID
                                               wolra_decap (VDDS -> VDDSF for the latches and strobe)
+                                              wolra_damp (VDDD to VSS, damped decoupling)
   CLK, RST_N, EN_IN, QUIET_IN, START --> wolra_seq --> EN, QUIET, PRE, WL_EN[7:0], ARM
                                                    --> DOUT[15:0], DSTB, WADDR[2:0], BUSY, RDERR
 ```

@@ -283,7 +283,7 @@ highest corner of the run, and its spectrum.
 The real-number model (the document "WOLRA real-number model") gives the
 same corner from the closed-form MORAC relations, with K_p, V_tp, C_L and
 t_f fitted from the word-line driver at the corner that it runs. The model
-bench of the whole sign-off run of revision b3cda12 gives 7.63 MHz at tt
+bench of the whole sign-off run of revision ef3955c gives 7.63 MHz at tt
 (model) against 5.50 MHz for one quiet word of the extracted driver and
 columns with the schematic bias and precharge driver, an error of 38.6%.
 Row model_agreement allows 20% at tt, so it is missed, and it stands in the
@@ -390,7 +390,7 @@ path architecture, section 4). No bench measures the blocks one by one.
 The model covers the word-line drive only. For a quiet word at tt it gives
 2.00 pJ drawn from VDDD by the word-line driver's output stage, against
 2.07 pJ in the same model bench run on the extracted driver and its load
-(revision b3cda12), inside the 2.5 pJ budget of the word line and its
+(revision ef3955c), inside the 2.5 pJ budget of the word line and its
 driver. The model has no bitline, latch or strobe terms, so it gives no
 figure for the other blocks of Table 10.
 
@@ -415,8 +415,8 @@ with end dummies. The assembled core is shown in Figure 8.
 The leaves are listed in Table 11 with the sizes that their scripts draw.
 The wiring capacitance and the DRC and LVS results come from ``signoff run
 signoff/wolra_core.toml`` in the whole CI run of revision 7dc037b, which
-ended SIGNOFF PASS. The run of revision b3cda12, with the same layout
-scripts, also ended SIGNOFF PASS.
+ended SIGNOFF PASS. The runs of revisions b3cda12 and ef3955c, with the
+same layout scripts, also ended SIGNOFF PASS.
 
 .. list-table:: Table 11. Drawn leaves
    :header-rows: 1

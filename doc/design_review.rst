@@ -361,3 +361,102 @@ recorded in the README repeats them at every corner.
        fault lowered the held differential of the column bench at tt from
        223.0 to 135.0 mV and read every bit correctly, so column_typical did
        not fail and the fault stands in the pending list.
+
+The review of the built specification, made on the landed netlists, layout
+scripts, benches, model and one whole sign-off run on the extracted core,
+found twelve more cases, listed in Table 4. The cases that are not built yet
+stand in signoff/pending under their IDs.
+
+.. list-table:: Table 4. Review of the built specification
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - T11
+     - Quiet mode. Each edge of a quiet word rings the VDDD and VSS package
+       inductors against the drivers' die capacitance at about 2.5 GHz,
+       and over half of the VDDD and VSS pins' switching energy lies above
+       10 MHz.
+     - high
+     - wolra_damp, 12.7 pF of MIM capacitance behind 25 ohm of res_high_po
+       from VDDD to VSS, damps the ring (note "The drivers' supply rang the
+       package after every edge"). The shaping of every edge and the row
+       quiet_hf are not built yet.
+     - Read bench at tt, 5 kohm, extracted leaves (signoff sim): VDDD - VSS
+       from 2 to 12 ns after a precharge edge 2.26 mV peak to peak before,
+       under 0.01 mV with wolra_damp; die-side bounce 4.33 to 2.65 mV; share above
+       10 MHz 60.5 to 57.1% on VDDD and 67.3 to 63.6% on VSS;
+       quiet_corner 5.375 MHz before and after.
+   * - T12
+     - The dummy taps of wolra_col are referenced to VDDD, so the bitline
+       collapse draws its charge through the VDDD pin.
+     - high
+     - Not built yet.
+     - None yet.
+   * - T13
+     - The model bench's transistor word is not the product's quiet word.
+     - high
+     - Not built yet.
+     - model_agreement stays missed at 38.6%.
+   * - T14
+     - DA and DB of wolra_sa differ in wiring, and latch_mc holds both
+       inputs at VDD/2.
+     - medium
+     - Not built yet.
+     - latch_offset_sigma 9.30 mV (extracted) as before.
+   * - T15
+     - The quiet word's energy has no budget that reaches the main figure.
+     - high
+     - Not built yet.
+     - quiet_energy_all_pins_pj stays missed.
+   * - T16
+     - CI time: the whole run took 96% of the 120 minutes after which a
+       submission does not land.
+     - high
+     - The benches were profiled with ngspice's own accounting; wolra_damp
+       takes out the ring that set the steps, and the column bench runs at
+       a charge tolerance of 1 fC, shown not to move its figures (README,
+       section 3).
+     - Whole CI run of ef3955c on a clean clone, 8 cores: 4734 s and 563
+       CPU minutes, against 11005 s and 1350 CPU minutes for e400528 on the
+       same machine; the 60-minute landing limit on 8 cores, the 30-minute
+       aim and the 160 CPU-minute aim are still missed (open item ci_time).
+       Every row met before stays met.
+   * - T17
+     - QUIET changes on the clock edge that turns the precharge off before
+       the first quiet word.
+     - medium
+     - Not built yet.
+     - None yet.
+   * - T18
+     - VDDS behind a single series element leaves about 20% of its pin's
+       switching energy above 10 MHz.
+     - high
+     - Not built yet.
+     - The read bench prints 20.8% on VDDS at tt.
+   * - T19
+     - The CI budget must be set from the profile, an allowance a bench.
+     - high
+     - The profile is in the README, section 3; the allowance a bench is
+       not written yet.
+     - See T16.
+   * - T20
+     - quiet_word_line would lose its meaning on the product's word.
+     - high
+     - The driver's fit word stays the source of quiet_word_line; it
+       becomes a constraint once T13 is built.
+     - quiet_word_line 98.3% as before.
+   * - T21
+     - The mode change moved by T17 would fall in no judged window.
+     - medium
+     - Not built yet (follows T17).
+     - None yet.
+   * - T22
+     - The latch offset budget and its mean are not judged.
+     - medium
+     - Not built yet.
+     - None yet.

@@ -2,9 +2,9 @@
 .. electrical_table.rst  Generated electrical table, do not edit
 .. =============================================================================
 .. Written by doc/table.py (make datasheet-table) from the sign-off runs
-.. wolra of revision b3cda12 (OPEN), wolra_core of revision b3cda12 (PASS). Edit the generator, not this file.
+.. wolra of revision ef3955c (OPEN), wolra_core of revision ef3955c (PASS). Edit the generator, not this file.
 
-The figures below come from ``signoff run signoff/wolra.toml`` (build/signoff/wolra, revision b3cda12, ended SIGNOFF OPEN) and ``signoff run signoff/wolra_core.toml`` (build/signoff/wolra_core, revision b3cda12, ended SIGNOFF PASS). Min and max are taken over every corner, sample and swept value of a row, and typ is the value at tt, or its range where a row sweeps a parameter there. The column From gives the netlists that the bench read, as listed in Table 8. The rows of the specification and of the project are listed in Table 5.
+The figures below come from ``signoff run signoff/wolra.toml`` (build/signoff/wolra, revision ef3955c, ended SIGNOFF OPEN) and ``signoff run signoff/wolra_core.toml`` (build/signoff/wolra_core, revision ef3955c, ended SIGNOFF PASS). Min and max are taken over every corner, sample and swept value of a row, and typ is the value at tt, or its range where a row sweeps a parameter there. The column From gives the netlists that the bench read, as listed in Table 8. The rows of the specification and of the project are listed in Table 5.
 
 .. list-table:: Table 5. Rows of the specification and the project
    :header-rows: 1
@@ -38,9 +38,9 @@ The figures below come from ``signoff run signoff/wolra.toml`` (build/signoff/wo
      - met
      - wolra
    * - fast_latency
-     - 4.125
-     - 5.545 to 5.677
-     - 8.541
+     - 4.126
+     - 5.548 to 5.676
+     - 8.539
      - ns
      - at most 60
      - extracted
@@ -65,9 +65,9 @@ The figures below come from ``signoff run signoff/wolra.toml`` (build/signoff/wo
      - missed (stretch)
      - wolra
    * - quiet_energy
-     - 14.21
-     - 14.21 to 18.22
-     - 18.22
+     - 14.22
+     - 14.22 to 18.25
+     - 18.25
      - pJ
      - at most 30
      - extracted
@@ -101,9 +101,9 @@ The figures below come from ``signoff run signoff/wolra.toml`` (build/signoff/wo
      - measured (stretch)
      - wolra
    * - bitline_differential
-     - 131.1
+     - 140.1
      - -
-     - 209.4
+     - 214.5
      - mV
      - at least 0
      - extracted
@@ -227,7 +227,7 @@ The figures below come from ``signoff run signoff/wolra.toml`` (build/signoff/wo
      - met
      - wolra
    * - strobe_order
-     - 307
+     - 306
      - 415
      - 626
      - ps
@@ -254,9 +254,9 @@ The figures below come from ``signoff run signoff/wolra.toml`` (build/signoff/wo
      - met
      - wolra
    * - quiet_bounce
-     - 2.228
-     - 4.328 to 4.329
-     - 5.333
+     - 1.498
+     - 2.649 to 2.65
+     - 2.65
      - mV
      - at most 10
      - extracted
@@ -303,13 +303,13 @@ The goals, which combine the figures of rows, are listed in Table 6.
      - Status
      - Run
    * - quiet_energy_all_pins_pj
-     - 31.18
+     - 31.21
      - at most 30
      - extracted and flow
      - missed (open)
      - wolra
    * - differential_over_offset_sigma
-     - 14.1
+     - 15.06
      - at least 5
      - extracted
      - met
@@ -357,8 +357,8 @@ The benches also print figures that no row judges. They are listed in Table 7.
      - extracted
      - wolra
    * - read.quiet_hf_pct
-     - 99.11
-     - 99.34 to 99.35
+     - 99.1
+     - 99.33 to 99.34
      - 99.44
      - %
      - extracted
@@ -378,16 +378,16 @@ The benches also print figures that no row judges. They are listed in Table 7.
      - extracted
      - wolra
    * - column_mc.common_fast
-     - 0.1915
-     - 0.2835
-     - 0.3802
+     - 0.1919
+     - 0.2825
+     - 0.3796
      - -
      - extracted
      - wolra
    * - column_mc.common_quiet
-     - 0.489
-     - 0.5948
-     - 0.7062
+     - 0.4891
+     - 0.5913
+     - 0.7054
      - -
      - extracted
      - wolra
@@ -427,9 +427,9 @@ The benches also print figures that no row judges. They are listed in Table 7.
      - devices
      - wolra
    * - uniform.source_line_mv
-     - 15.97
-     - 24.47
-     - 27.23
+     - 15.9
+     - 24.37 to 24.45
+     - 27.13
      - mV
      - extracted
      - wolra
@@ -712,15 +712,15 @@ A bench marked extracted reads the drawn leaves from their layouts, with wiring 
      - Run
    * - read
      - wolra_col, wolra_refcol, wolra_sa, wolra_strobe, wolra_wldrv
-     - wolra_bias, wolra_decap, wolra_predrv
+     - wolra_bias, wolra_damp, wolra_decap, wolra_predrv
      - wolra
    * - leakage
      - wolra_col, wolra_refcol, wolra_sa, wolra_strobe, wolra_wldrv
-     - wolra_bias, wolra_decap, wolra_predrv
+     - wolra_bias, wolra_damp, wolra_decap, wolra_predrv
      - wolra
    * - column_mc
      - wolra_col, wolra_refcol, wolra_sa, wolra_strobe, wolra_wldrv
-     - wolra_bias, wolra_decap, wolra_predrv
+     - wolra_bias, wolra_damp, wolra_decap, wolra_predrv
      - wolra
    * - latch_mc
      - wolra_sa, wolra_strobe
@@ -736,7 +736,7 @@ A bench marked extracted reads the drawn leaves from their layouts, with wiring 
      - wolra
    * - uniform
      - wolra_col, wolra_refcol, wolra_sa, wolra_strobe, wolra_wldrv
-     - wolra_bias, wolra_decap, wolra_predrv
+     - wolra_bias, wolra_damp, wolra_decap, wolra_predrv
      - wolra
    * - ratio
      - wolra_col, wolra_refcol, wolra_sa, wolra_strobe

@@ -13,7 +13,8 @@ core leaves), every edge of a word (precharge off and on, WL_EN, VALID, ARM,
 and each fast-mode event) was followed by a ring of the die-side VDDD and
 VSS nodes at 2.76 GHz. At tt with 5 kohm fuses, after the precharge-off edge
 of the second quiet word, VDDD - VSS swung 7.5 mV peak to peak and the VDDD
-pin current 0.24 mA, and the ring lasted some tens of nanoseconds. The
+pin current 0.24 mA, and the ring took about 10 ns to die out (2.26 mV peak
+to peak from 2 to 12 ns after the edge, 0.18 mV from 5 to 15 ns). The
 transient followed it with steps of 10 to 40 ps: 300 to 400 time points an
 edge, about 2,300 a quiet word and 36,400 accepted points in the first
 pattern of the run, which made the read bench the longest of CI.
@@ -24,8 +25,9 @@ pattern of the run, which made the read bench the longest of CI.
 VDDD had no decoupling of its own. The drivers' and columns' capacitance
 between VDDD and VSS, about 1.7 pF (from the ring frequency against the
 2 nH of the VDDD and VSS package inductors in series), formed a tank with
-the package whose only loss was the 0.4 ohm of the two pins: a quality
-factor of about 85 and an amplitude time constant 2L/R of 10 ns.
+the package whose only designed loss was the 0.4 ohm of the two pins (a
+quality factor of about 85 on that alone); the devices' own conductance
+damped it somewhat more.
 
 3 Fix
 -----
@@ -36,7 +38,8 @@ units), close to the loop's characteristic impedance of sqrt(2 nH / 1.7 pF),
 34 ohm. In a linear model of the loop a step of the die voltage settles to
 2% in 0.33 ns with it and in 40 ns without it. Its time constant, 0.3 ns,
 leaves the shaping of the pin current below 10 MHz to the drivers. The MIM
-capacitors carry no leakage in the kit's models.
+capacitors carry no leakage in the kit's models. With it, VDDD - VSS moves
+by less than 0.01 mV from 2 to 12 ns after the same edge.
 
 4 Effect
 --------

@@ -60,11 +60,11 @@ The sequencer's ports are listed below.
 ## 1 Results
 
 The figures below come from the whole sign-off run `signoff run
-signoff/wolra.toml` that .ci/run made on a clean clone of revision b3cda12.
+signoff/wolra.toml` that .ci/run made on a clean clone of revision ef3955c.
 In that run the five drawn leaves of the core (wolra_col, wolra_refcol,
 wolra_sa, wolra_strobe and wolra_wldrv) were extracted from their Magic
 layouts with their wiring capacitance (parasitics "c") and the bias, the
-precharge driver and the decoupling were simulated from their schematics, so
+precharge driver and the two decoupling cells were simulated from their schematics, so
 the column "From" reads extracted for every bench that holds a drawn leaf.
 The row bitline_differential also keeps its schematic figure of the run of
 revision 1637212. The sequencer's energy, leakage and slack come from the
@@ -89,14 +89,14 @@ every read bench is 300 ohm or more.
 | fast_latency | read.latency_fast_ns | 60 ns | 8.54 ns | ss_cold | extracted | met |
 | quiet_corner | read.quiet_corner_mhz | 10 MHz | 5.50 MHz | ff_hot | extracted | met |
 | quiet_corner_stretch | read.quiet_corner_mhz | 5 MHz | 5.50 MHz | ff_hot | extracted | missed (stretch) |
-| quiet_energy | read.energy_quiet_pj, analog pins | 30 pJ | 18.22 pJ | tt | extracted | met |
+| quiet_energy | read.energy_quiet_pj, analog pins | 30 pJ | 18.25 pJ | tt | extracted | met |
 | sequencer_energy | flow.energy_quiet_pj | reported | 12.96 pJ | tt Liberty | flow | measured |
-| quiet_energy_all_pins_pj | goal, analog pins and sequencer | 30 pJ | 31.18 pJ | tt | extracted and flow | missed |
+| quiet_energy_all_pins_pj | goal, analog pins and sequencer | 30 pJ | 31.21 pJ | tt | extracted and flow | missed |
 | leakage | leakage.analog_na | 200 nA | 9.03 nA | ff_hot | extracted | met |
 | sequencer_leakage | flow.leakage_nw | reported | 2936 nW | fast Liberty | flow | measured |
-| bitline_differential | column_mc.differential_mv, 40 samples | 0 mV | 131.1 mV (schematic 136.5 mV) | ss_cold | extracted | met |
+| bitline_differential | column_mc.differential_mv, 40 samples | 0 mV | 140.1 mV (schematic 136.5 mV) | ss_cold | extracted | met |
 | latch_offset_sigma | latch_mc.offset_mv, 40 samples | reported | 9.30 mV | ss_cold | extracted | measured |
-| differential_over_offset_sigma | goal | 5 | 14.1 | ss_cold | extracted | met |
+| differential_over_offset_sigma | goal | 5 | 15.1 | ss_cold | extracted | met |
 | bias_startup | bias_startup.settle_us | 2 us | 0.72 us | fs_cold | schematic | met |
 | intact_fuse | fuse.intact_ohm, link with heads | 300 ohm | 225 ohm | ss_cold | kit devices of the drawn sizes | met |
 | model_agreement | model.corner_error_pct | 20% | 38.6% (model 7.63 MHz, transistors 5.50 MHz) | tt | model and extracted | missed |
@@ -107,13 +107,19 @@ every read bench is 300 ohm or more.
 | flow_setup_fast, flow_hold_fast | flow slack, 5% derate | 0 ns | 8.493, 0.192 ns | fast Liberty | flow | met |
 | column_typical (project) | column_mc.errors | 0 bits | 0 | tt | extracted | met |
 | uniform_words (project) | uniform.errors, all-intact and all-blown words | 0 bits | 0 | all five corners | extracted | met |
-| strobe_order (project) | column_mc.tail_margin_ps | 50 ps | 307 ps | ff_hot | extracted | met |
+| strobe_order (project) | column_mc.tail_margin_ps | 50 ps | 306 ps | ff_hot | extracted | met |
 | bias_powerdown (project) | bias_startup.ileak_na | 10 nA | 0.065 nA | sf_hot | schematic | met |
-| quiet_pins (project) | read.quiet_pins_mhz, VDDS and VSS pins | 10 MHz | 5.63 MHz | ss_cold and fs_cold, 5 kohm | extracted | met |
-| quiet_bounce (project) | read.quiet_bounce_mv, die-side nodes | 10 mV | 5.33 mV (controls through 1 kohm, 1 ns edges) | ff_hot | extracted | met |
+| quiet_pins (project) | read.quiet_pins_mhz, VDDS and VSS pins | 10 MHz | 5.63 MHz | ss_cold (both fuse values) and fs_cold (5 kohm) | extracted | met |
+| quiet_bounce (project) | read.quiet_bounce_mv, die-side nodes | 10 mV | 2.65 mV (controls through 1 kohm, 1 ns edges) | tt, 5 kohm | extracted | met |
 | bitline_ratio (project) | ratio.error_abs_pct | 0.5% | 0.28% | sf_hot | extracted | met |
 | quiet_word_line (project) | model.transistor_wl_end_pct, word line when its input falls | 90% | 98.3% | ss_cold | extracted | met |
 | core_read (wolra_core.toml) | core_read.errors | 0 bits | 0 | all five corners | extracted | met (SIGNOFF PASS) |
+
+The 40 samples of bitline_differential are other draws than those of earlier
+runs: wolra_damp's resistors and capacitors take mismatch draws of their
+own, placed before the array's, so sample 17, the worst of the run of
+b3cda12 at 131.1 mV, reads 164.3 mV here, and the worst is sample 19 at
+140.1 mV (mean 183.2 mV, sigma 18.4 mV over the 40).
 
 The read bench drives EN, QUIET, PRE, WL_EN and ARM from the sequencer's
 d_cosim bridges with 1 ns edges through 1 kohm, slower than the edges of the
@@ -129,7 +135,7 @@ out, moves the measured corner from 7.63 to 5.50 MHz. At the other corners
 the error is 3.2 to 15.0% (doc/model.rst). The model's energy covers the
 word-line drive only (2.00 pJ against 2.07 pJ on the transistors at tt).
 
-Four faults are planted, each a patch in tests/faults/ applied to a copy.
+Five faults are planted, each a patch in tests/faults/ applied to a copy.
 In the faults check of the same run, four were caught: the start-up leg of
 the bias footed on ENB (bias_powerdown, 63 to 140 uA with EN low), the three
 BLR tracks strapped at every row in the layout (bitline_ratio, 1.44 to
@@ -137,15 +143,16 @@ BLR tracks strapped at every row in the layout (bitline_ratio, 1.44 to
 corner at tt from 7.63 to 6.00 MHz (quiet_word_line, 77.1% at ss_cold), and
 the sequencer's error gate without BUSY (sequencer_bench, 5 failures). The
 fuse moved to the drain side of the select device lowers the column bench's
-held differential at tt from 223.0 to 135.0 mV but reads every bit, so no
+held differential at tt from 223.6 to 135.3 mV but reads every bit, so no
 row catches it, and it stands in signoff/pending. The sequencer's slow and fast Liberty are the kit's ss_n40C_1v60 and
 ff_100C_1v95, which bracket the specification's temperature range.
 
 The benches also print figures that no row judges. Those below come from
 the schematic run of revision 1637212 and were not read again on the
 extracted leaves, except that over the ten extracted read runs of revision
-b3cda12 the quiet corner of the VSS pin (quiet_ground_mhz) read 5.25 to
-5.50 MHz, WL_EN to DSTB 50.0 ns and quiet_hf_pct 99.1 to 99.4%. The
+ef3955c the quiet corner of the VSS pin (quiet_ground_mhz) read 5.25 to
+5.50 MHz, WL_EN to DSTB 50.0 ns and quiet_hf_pct 99.1 to 99.4%, as in the
+run of b3cda12. The
 datasheet lists every printed figure of that run.
 
 | Figure | tt | Range over the corners |
@@ -166,13 +173,14 @@ also run at the crossings of the ranges, outside CI (doc/crossings.rst).
 The logs of the read and leakage benches carry d_cosim's message "XSPICE time
 is behind vtime" (in the whole run of revision d4ae992, 6 to 15 times in
 each of the ten read runs, 100 in all, and once in the leakage run; in that
-of b3cda12, 6 to 18 times a read run, 137 in all): ngspice rejected an analog step after the
+of b3cda12, 6 to 18 times a read run, 137 in all; in that of ef3955c, 9 to
+19 times, 145 in all): ngspice rejected an analog step after the
 Verilated sequencer had been run up to a CLK edge up to 0.7 ns ahead, and
 Verilator cannot step back. In each of the 100 windows of the read runs,
 read from their raw files, VALID and D[15:0] stay still within 2 ns and an
 output due at that edge (ARM, WL_EN, PRE or DSTB) does switch; the window of
-the leakage run and the windows of the run of b3cda12 were not read. Every
-read run of b3cda12 read all its words correctly.
+the leakage run and the windows of the runs of b3cda12 and ef3955c were not
+read. Every read run of b3cda12 and of ef3955c read all its words correctly.
 
 The Verilator shim that vlnggen builds into the d_cosim library tests output
 bit i of a port as (1 << i), a shift of a 32-bit int. In a port of 33 bits
@@ -249,18 +257,74 @@ not installed by CI because CI draws no figures). The committed tables and
 figures are generated files, made by doc/table.py and doc/plots.py from the
 run that their captions name.
 
-The whole CI run on a clean clone of revision b3cda12 (8 cores, with
-nothing else of the project running) took 6899 s of wall time and 828
-minutes of CPU time (825 min 3 s user and 2 min 50 s system, as .ci/run
-prints), against the 30-minute aim, which is missed: one read run on the
-extracted leaves takes about 28 minutes of CPU time (7 min 9 s on the
-schematic at tt), and a column_mc sample about 7. The read bench is allowed
-60 minutes a run. The run of d4ae992 took 6442 s, and the last schematic CI
-run, of revision 1637212, took 1461 s. Later revisions change documents, the
-open items' wording, the source mark of the model bench in doc/table.py, the
-datasheet's tables and figures generated from that run, and the way the
-model bench finds the quiet word period and the input edges, which leaves
-its figures at tt as they were.
+### CI time
+
+The whole CI run on a clean clone of revision ef3955c (8 cores, empty HOME,
+with nothing else of the project running) took 4734 s of wall time and 563
+minutes of CPU time (560 min 19 s user and 2 min 24 s system, as .ci/run
+prints). That is within the 120 minutes after which a submission does not
+land, but over the 60 minutes that a landing may take on 8 cores, the
+30-minute aim and the 160 CPU-minute aim. Over 200 CPU minutes it stands as
+a risk to every landing: on a machine of two cores it would take about 280
+minutes and could not land (open item ci_time). The run of e400528 on the
+same machine took 11005 s and 1350 CPU minutes and failed, because nine of
+its ten read runs reached the read bench's 60-minute time-out; that of
+b3cda12 took 6899 s and 828 CPU minutes on a faster machine. The read bench
+is allowed 60 minutes a run.
+
+Where the time of the run of ef3955c went, from the run folders of
+build/signoff (each run on one core, eight at once), with the time points
+that ngspice's own accounting (`rusage all` after every transient) printed:
+
+| Part | Runs | Run time, summed | Longest run | Time points |
+|---|---|---|---|---|
+| read | 10 (5 corners, 2 fuse values, 2 patterns each) | 227 min | 24.8 min | 601,021 |
+| column_mc | 45 (5 corners, 40 samples at ss_cold) | 222 min | 5.8 min | 541,879 |
+| core_read (wolra_core.toml) | 10 | 50 min | 5.2 min | 257,388 |
+| uniform | 10 | 33 min | 3.5 min | 86,225 |
+| latch_mc | 40 | 14 min | 0.4 min | 323,520 |
+| faults (five patched copies) | 17 | 13 min | 4.6 min | |
+| flow, model, leakage, ratio, bias_startup, fuse, seq_bench, seq_reset | 24 | 8 min | 2.3 min | |
+| tools, build, tests, extraction, DRC and LVS | | under 1 min of wall time | | |
+
+The profile behind the changes of ef3955c, from `signoff sim` runs on the
+extracted leaves with eight runs at once on this machine (time points with
+the rejected ones among them in brackets, and the transient's CPU time):
+
+| Bench, corner | e400528 | with wolra_damp | and 1 fC (column bench) |
+|---|---|---|---|
+| read, tt, 5 kohm, both patterns | 106,181 (32,566), 2705 s | 62,497 (17,269), 1533 s | |
+| column_mc, tt | 21,538 (6,558), 541 s | 14,024 (3,989), 412 s | 12,535 (3,654), 284 s |
+| column_mc, ss_cold | 20,391 (6,221), 649 s | 13,695 (3,937), 316 s | 12,018 (3,499), 271 s |
+| uniform, tt, 5 kohm | 15,539 (4,630), 358 s | 9,049 (2,405), 239 s | |
+
+In the first pattern of the read run at tt, the lead-in to 2.5 us held 2,998
+accepted points before and 2,369 after, the fast walk 13,904 and 9,255, and
+the quiet walk 19,478 and 10,753. Before, every edge of a word rang the
+package at 2.76 GHz and took 300 to 400 points (note "The drivers' supply
+rang the package after every edge"); after, the points gather at the edges
+themselves, 100 to 320 an edge in a quiet word. A point of the extracted leaves costs about
+1.7 times one of the schematic: 31.6 against 18.4 ms in the first pattern
+at tt before wolra_damp (52,604 and 52,100 points, 1662 and 958 s). The
+extracted leaves carry more devices than their schematics (wolra_sa 40
+against 27, wolra_col 39 against 35, wolra_refcol 60 against 54) and 660
+wiring capacitors; with those capacitors removed, a 1.65 us window of the
+column bench at tt cost 16.0 against 20.0 ms a point, so the capacitors
+account for about a fifth of the extracted cost. No extraction setting was
+changed.
+
+Settings tried and not taken: trtol=7 left the read bench's points as they
+were (31,031 against 31,104 in the first pattern at tt, with wolra_damp), so
+its steps are not set by the truncation error; on the column bench trtol=7
+and the default chgtol of 10 fC step over the quiet strobe event (held
+differential 64 to 127 mV against 214 to 230 mV, tail margin -23 to
+-425 ps); itl4=40 changed no point of a column window; Gear integration
+took 12% more points than trapezoidal on the same window. The column
+bench's chgtol of 1 fC in place of 0.1 fC moved its judged figures within
+the tolerance stated beside it in the deck (held differential within 0.5%,
+tail margin within 5 ps): +0.15%, +0.32% and +0.14% and 0, 0 and -1 ps at
+tt, ss_cold and ff_hot. No allowance a bench is set yet (open item T19):
+the read and column benches alone take 449 of the 563 CPU minutes.
 
 ## 4 Layout of the project
 

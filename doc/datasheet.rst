@@ -24,7 +24,7 @@ pass pair. The latches are then fired from a replica of their hold inverter,
 so every latch compares two held nodes and the strobe tracks the discharge in
 both modes. The latches and the strobe run from VDDS through wolra_decap, an
 on-die MIM filter, so their supply spikes close on the die. wolra_damp,
-MIM capacitance behind 25 ohm from VDDD to VSS, damps the ring of the
+MIM capacitance behind 26 ohm from VDDD to VSS, damps the ring of the
 drivers' supply against the package.
 
 A SystemVerilog sequencer walks the eight words, drops the word line as soon

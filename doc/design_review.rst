@@ -382,7 +382,7 @@ stand in signoff/pending under their IDs.
        and over half of the VDDD and VSS pins' switching energy lies above
        10 MHz.
      - high
-     - wolra_damp, 12.7 pF of MIM capacitance behind 25 ohm of res_high_po
+     - wolra_damp, 12.7 pF of MIM capacitance behind 26 ohm of res_high_po
        from VDDD to VSS, damps the ring (note "The drivers' supply rang the
        package after every edge"). The shaping of every edge and the row
        quiet_hf are not built yet.

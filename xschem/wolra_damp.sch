@@ -16,7 +16,7 @@ T {nanosecond. RC is 0.3 ns, so the drivers' MORAC pulse still sets the pin curr
 T {MIM rather than MOS capacitance: the kit models no gate leakage, and the power-down budget is nA.} -900 -660 0 0 0.3 0.3 {}
 C {iopin.sym} -900 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -900 -560 0 0 {name=p2 lab=VSS}
-T {5 x W=5.73 L=1 in parallel: 124 ohm each with its heads, 25 ohm in all at tt (20 to 30 ohm over the corners' res)} -700 -330 0 0 0.2 0.2 {}
+T {5 x W=5.73 L=1 in parallel: 129 ohm each with its heads, 26 ohm in all at tt (23 ohm at ff_hot, 29 ohm at ss_cold)} -700 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -800 -400 0 0 {name=R1 W=5.73 L=1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -800 -430 0 0 {name=lr0a sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -800 -370 0 0 {name=lr0b sig_type=std_logic lab=VDDX}

@@ -33,9 +33,10 @@ damped it somewhat more.
 -----
 
 wolra_damp, from VDDD to VSS on the die: 12.7 pF of MIM capacitance, seven
-times the die capacitance, behind 25 ohm of res_high_po (five W=5.73 L=1
+times the die capacitance, behind 26 ohm of res_high_po (five W=5.73 L=1
 units), close to the loop's characteristic impedance of sqrt(2 nH / 1.7 pF),
-34 ohm. In a linear model of the loop a step of the die voltage settles to
+34 ohm. In a linear model of the loop (1.7 pF and 2 nH with 0.4 ohm, and 12 pF
+behind 25 ohm for the cell) a step of the die voltage settles to
 2% in 0.33 ns with it and in 40 ns without it. Its time constant, 0.3 ns,
 leaves the shaping of the pin current below 10 MHz to the drivers. The MIM
 capacitors carry no leakage in the kit's models. With it, VDDD - VSS moves

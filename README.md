@@ -12,7 +12,7 @@ bitline, and then fires the 16 latches from a replica of their hold inverter,
 so each latch compares two held nodes and the strobe tracks the discharge in
 both modes. The latches and the strobe run from VDDS through wolra_decap, an
 on-die MIM filter, so their spikes close on the die, and wolra_damp, MIM
-capacitance behind 25 ohm from VDDD to VSS, damps the ring of the drivers'
+capacitance behind 26 ohm from VDDD to VSS, damps the ring of the drivers'
 supply against the package. A SystemVerilog
 sequencer walks the eight words and shifts them out; it drops the word line
 as soon as VALID says that the latches have fired.

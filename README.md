@@ -318,13 +318,15 @@ were (31,031 against 31,104 in the first pattern at tt, with wolra_damp), so
 its steps are not set by the truncation error; on the column bench trtol=7
 and the default chgtol of 10 fC step over the quiet strobe event (held
 differential 64 to 127 mV against 214 to 230 mV, tail margin -23 to
--425 ps); itl4=40 changed no point of a column window; Gear integration
-took 12% more points than trapezoidal on the same window. The column
+-425 ps); itl4=40 changed no point of a 1.65 us column window; Gear
+integration took 12% more points than trapezoidal on that window without
+wolra_damp (7,618 against 6,789). The column
 bench's chgtol of 1 fC in place of 0.1 fC was taken with a tolerance of
 0.5% on the held differential and 5 ps on the tail margin, and moved them by
 +0.15%, +0.32% and +0.14% and by 0, 0 and -1 ps at tt, ss_cold and ff_hot
-(nominal runs, with wolra_damp; the deck's comment gives the same figures). No allowance a bench is set yet (open item T19):
-the read and column benches alone take 449 of the 563 CPU minutes.
+(nominal runs, with wolra_damp; the deck's comment gives the same figures).
+No allowance a bench is set yet (open item T19): the read and column benches
+alone take 449 of the 563 CPU minutes.
 
 ## 4 Layout of the project
 
